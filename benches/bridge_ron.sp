@@ -1,0 +1,44 @@
+bridge path resistance in forced states
+.options method=gear reltol=1e-4
+
+* Supplies, ramped
+VDD vdd 0 PWL(0 0 20n {vdd})
+VPVDD pvdd 0 PWL(0 0 20n {vdd})
+
+* Clock and test pins through 200 ohm: TS = 01 (+1), then 11 (-1) from 560 ns
+VCLK clks 0 PULSE(0 {vdd} 40n 1n 1n 77.125n 156.25n)
+RCLK clks clk 200
+VTEN tens 0 PWL(0 0 20n {vdd})
+RTEN tens ten 200
+VTS0 ts0s 0 PWL(0 0 20n {vdd})
+RTS0 ts0s ts0 200
+VTS1 ts1s 0 PWL(0 0 560n 0 561n {vdd})
+RTS1 ts1s ts1 200
+RD1 d1 0 200
+RD0 d0 0 200
+RQP qp 0 200
+RQN qn 0 200
+RHOLD hold 0 200
+
+* Logic, drivers and bridge
+XLOGIC clk d1 d0 ten ts1 ts0 qp qn hold dpos dneg hpon hnon q1 q0 tens vdd 0 state_logic
+XNOV hpon hnon gpp gnp gpn gnn vdd 0 nov_buf
+XHB gpp gnp gpn gnn hp hn pvdd 0 hbridge
+CQ1 q1 0 100f
+CQ0 q0 0 100f
+CDP dpos 0 20f
+CDN dneg 0 20f
+
+* 28 mA through the path, reversed with the state
+ILOAD hp hm PWL(0 28m 700n 28m 710n -28m)
+VMEAS hm hn 0
+
+.control
+save v(hp) v(hn) v(pvdd) i(vmeas)
+tran 1n 1050n
+let iload = i(vmeas)
+set wr_vecnames
+set wr_singlescale
+wrdata bridge_ron.txt v(hp) v(hn) v(pvdd) iload
+.endc
+.end

@@ -1,0 +1,41 @@
+bridge drive power at a state sequence of 0 +1 0 -1
+.options method=gear reltol=1e-4
+
+* Supplies, ramped
+VDD vdd 0 PWL(0 0 20n {vdd})
+VPVDD pvdd 0 PWL(0 0 20n {vdd})
+
+* Clock, quantizer and static inputs through 200 ohm
+VCLK clks 0 PULSE(0 {vdd} 40n 1n 1n 77.125n 156.25n)
+RCLK clks clk 200
+VQP qps 0 PULSE(0 {vdd} 354.5n 1n 1n 155.25n 625n)
+VQN qns 0 PULSE(0 {vdd} 667n 1n 1n 155.25n 625n)
+RQP qps qp 200
+RQN qns qn 200
+RD1 d1 0 200
+RD0 d0 0 200
+RTEN ten 0 200
+RTS1 ts1 0 200
+RTS0 ts0 0 200
+RHOLD hold 0 200
+
+* Logic, drivers and bridge without the receiver
+XLOGIC clk d1 d0 ten ts1 ts0 qp qn hold dpos dneg hpon hnon q1 q0 tens vdd 0 state_logic
+XNOV hpon hnon gpp gnp gpn gnn vdd 0 nov_buf
+XHB gpp gnp gpn gnn hp hn pvdd 0 hbridge
+CQ1 q1 0 100f
+CQ0 q0 0 100f
+CDP dpos 0 20f
+CDN dneg 0 20f
+
+.control
+save i(vdd) i(vpvdd) v(vdd)
+tran 1n 1600n
+meas tran ivdd avg i(vdd) from=350n to=1600n
+meas tran ipvdd avg i(vpvdd) from=350n to=1600n
+meas tran vsupply find v(vdd) at=1000n
+let drive_mw = -ivdd * vsupply * 1e3
+let output_mw = -ipvdd * vsupply * 1e3
+print drive_mw output_mw
+.endc
+.end

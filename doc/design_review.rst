@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who got only the
+requirements and the plan. A second reading of the plan and the specification raised the cases SR1 to
+SR4. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A case
+marked *open* names the part of the work that will cover it and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - A plain average over N clocks is off by up to 2.7/N of full scale, so a trim search with plain
+       averages needs about 1500 clocks a run and 10 loop transients a corner, far past the time of a
+       CI run.
+     - Each average is corrected by CI1/CS1 times the change of y1 between the window's ends. The trim
+       code follows from the gain at one code and RF's linear steps. The loop runs go in parallel.
+     - ``loop_dc`` (``measure.average``, ``measure.trim`` and their tests); CPU time per clock in the
+       README.
+   * - DR2
+     - high
+     - With a fixed bias current, beta falls to about 0.5 of its cold value at 85 C, so an op-amp sized
+       at ss_cold loses its bandwidth at ss_hot.
+     - ota1 is sized at ss_hot for 55 dB, 70 MHz and 60 degrees on the schematic.
+     - ``ota1_ac`` at every corner.
+   * - DR3
+     - medium
+     - Full scale at ss_hot needs 88 to 89% density, because the +1 level, the freewheeling 0 level and
+       the rise of RF since trim all cost gain, so coefficients chosen at 83% let the integrators swing
+       to 0.5 V.
+     - The loop coefficients were chosen on a behavioural model for stable operation at 90% density
+       with these levels (a1 = 1, a2 = 2, Vq = 50 mV, CS1/CI1 = 1/8, CS2/CI2 = 1/4).
+     - ``make fullscale`` on transistors at tt (recorded in the design notes); ss_hot and the model
+       are *open* (corners and model work).
+   * - DR4
+     - medium
+     - The input DAC's common-mode charge follows the code, and untrimmed or over-driven cancel
+       resistors leave a code-dependent common-mode current at the summing nodes.
+     - CS1 is split into two 0.5 pF halves a side, so every code samples the same common-mode charge.
+       The cancel resistors are trimmed copies of RF.
+     - ``loop_dc`` prints the summing nodes' common mode at -1/2, 0 and +1/2 of full scale.
+   * - DR5
+     - medium
+     - Displacement current and a load current handed between the switches read as shoot-through in
+       a bench that measures terminal currents.
+     - ``bridge_nov`` measures the model's channel current of each power device, signed by the voltage
+       across it, with the receiver current preset to +28, 0 and -28 mA.
+     - ``bridge_nov`` and its known-answer decks in ``tests/cases`` (overlapping drive reads far above
+       100 uA, clean drive with 28 mA preset reads near 0).
+   * - DR6
+     - high
+     - A stopped or not yet running CLK leaves the bridge at +1 or -1 with 35 to 39 mA of DC in the
+       receiver, and the restart clicks.
+     - The guard holds state 0 and resets both integrators until CLK runs.
+     - *open*: the guard and its clock-stop and late-clock runs are not built yet.
+   * - DR7
+     - medium
+     - A forced state rails int1, an asynchronous TEN can cut a dead time short, and leaving test mode
+       gives clocks of opposite full scale.
+     - TEN and TS pass two flip-flops on CLK before the state mux. The integrator reset while TEN is
+       high comes with the guard.
+     - Synchronisers in ``state_logic``; the TEN toggle run is *open* (guard).
+   * - DR8
+     - medium
+     - Production test logic that registers Q on the rising CLK edge races the quantizer's decision.
+     - Q is registered on the falling edge.
+     - *open*: the production test logic is not built yet.
+   * - DR9
+     - medium
+     - At ss the trim code is near 5, and five bypass switches in series nearly double their resistance
+       from 27 C, 1.2 V to 85 C, 1.08 V.
+     - The bypass switches are sized below 0.1% of RF in total at ss_hot.
+     - ``loop_dc`` prints rf_array's resistance at codes 0, 5, 54, 119 and 127 at 27 C and 85 C.
+   * - DR10
+     - medium
+     - During dead time the inductive load current drives the output a diode drop past the rail, so the
+       off switch sees more than the kit's 1.5 V.
+     - The dead time at ff_cold is held near 1.2 to 2 ns, and the peak is recorded.
+     - ``bridge_nov`` prints ``vds_peak_v``; the reading is above 1.5 V at every corner and is *open*
+       (datasheet and reliability review).
+   * - SR1
+     - medium
+     - A P/N mismatch of RF, the cancel resistors or the CS1 halves puts a term in |output| into the
+       feedback, which the loop copies to the output as second harmonic; the model's corners have
+       matched sides.
+     - Extract the P/N mismatch from fixed-seed int1_core samples and run the model with the worst.
+     - *open*: the model and its characterisation.
+   * - SR2
+     - medium
+     - ota1's offset reaches the output times a noise gain of about 2.5, and the tracking budget has
+       no room for it.
+     - Measure ota1's offset on fixed-seed samples before layout and hold gain error plus 2.5 times
+       the offset within 1%.
+     - *open*: a mismatch run of loop_dc.
+   * - SR3
+     - medium
+     - With CLK stopped, the guard holds state 0 while TEN is high, so an on-resistance test with CLK
+       stopped measures both NMOS and no PMOS.
+     - The interface states that CLK must run while TEN forces a state.
+     - ``bridge_ron`` runs with CLK; the guard's priority is *open* (guard).
+   * - SR4
+     - medium
+     - A switched-capacitor integrator has another feedback factor and load in each phase, so a bench
+       held in one phase can read the easier margin.
+     - ``ota2_ac`` holds one copy of int2 in each phase, with its real load, and prints the smaller
+       margin.
+     - ``ota2_ac`` at every corner.

@@ -1,0 +1,43 @@
+"""Supply power of the whole circuit without the receiver."""
+
+import os
+import sys
+from pathlib import Path
+
+from loop.run import Run, codes_for, edge_time, simulate
+from measure.average import MeasureError, window_average
+
+SETTLE = 10
+WINDOW = 38
+TYPICAL_CODE = 54
+LEVELS = {"minus_half": -0.5, "zero": 0.0, "plus_half": 0.5}
+
+
+def supply_power(run, supply):
+    """Average power drawn from VDD and PVDD over the window, in watts."""
+    data = run.data
+    start, stop = edge_time(SETTLE), edge_time(SETTLE + WINDOW)
+    drawn = -(data["i(vsupply)"] + data["i(vpower)"]) * supply
+    return window_average(data["time"], drawn, start, stop)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    print(f"power at {os.environ.get('SIGNOFF_CORNER')}: three inputs, receiver removed", flush=True)
+    runs = [Run(f"power_{tag}", codes_for(level, SETTLE + WINDOW), TYPICAL_CODE, supply, receiver=False)
+            for tag, level in LEVELS.items()]
+    watts = {}
+    for tag, run in zip(LEVELS, simulate(runs, folder)):
+        watts[tag] = supply_power(run, supply)
+        print(f"power_{tag}_mw = {1000 * watts[tag]:.4f}")
+    print(f"total_mw = {1000 * max(watts.values()):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, KeyError) as error:
+        print(f"power failed: {error}", file=sys.stderr)
+        sys.exit(1)

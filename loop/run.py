@@ -1,0 +1,151 @@
+"""Whole-circuit loop transients in ngspice."""
+
+import os
+import subprocess
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from measure.average import MeasureError, read_columns
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 156.25e-9
+RAMP = 1e-6
+FIRST_EDGE = 1.25e-6
+DATA_DELAY = 3e-9
+EDGE = 1e-9
+FULL_SCALE = 0.9
+
+# parents of the leaf cells, in the order they nest
+PARENTS = ["int1_core", "int2", "quant3", "demure_bridge"]
+
+# probes saved from every run, in wrdata column order
+PROBES = ["v(hp)", "v(hn)", "v(x1.y1p)", "v(x1.y1n)", "v(x1.y2p)", "v(x1.y2n)",
+          "v(x1.xint1.sp)", "v(x1.xint1.sn)", "i(vsupply)", "i(vpower)"]
+
+
+@dataclass
+class Run:
+    name: str
+    codes: list
+    trim: int
+    supply: float
+    temperature: float = None
+    receiver: bool = True
+    data: dict = field(default_factory=dict)
+    cpu_seconds: float = 0.0
+
+
+def stream(levels):
+    """Three-level codes whose running mean follows the given level of each clock (first-order noise shaping)."""
+    codes, error = [], 0.0
+    for level in levels:
+        if not -1.0 <= level <= 1.0:
+            raise MeasureError(f"input level {level} is outside full scale")
+        error += level
+        code = 1 if error >= 0.5 else (-1 if error <= -0.5 else 0)
+        error -= code
+        codes.append(code)
+    return codes
+
+
+def codes_for(level, clocks):
+    return stream([level] * clocks)
+
+
+def edge_time(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+def _pwl(levels, supply):
+    """PWL points for a pin that takes a new level DATA_DELAY after each rising CLK edge."""
+    points, previous = ["0 0"], 0.0
+    for index, level in enumerate(levels):
+        volts = supply if level else 0.0
+        if volts != previous:
+            start = edge_time(index) + DATA_DELAY
+            points += [f"{start:.6e} {previous:g}", f"{start + EDGE:.6e} {volts:g}"]
+            previous = volts
+    return " ".join(points)
+
+
+def deck(run, header, netlist):
+    supply = run.supply
+    d1 = [1 if code < 0 else 0 for code in run.codes]
+    d0 = [1 if code != 0 else 0 for code in run.codes]
+    stop = edge_time(len(run.codes)) + 2e-9
+    trim_bits = [(run.trim >> bit) & 1 for bit in range(7)]
+    lines = [f"* loop run {run.name}", f".include {header}"]
+    if run.temperature is not None:
+        lines.append(f".temp {run.temperature:g}")
+    lines += [f".include {netlist}"] + [f".include {ROOT / 'cells' / (parent + '.spice')}" for parent in PARENTS]
+    lines += [
+        "",
+        "* supplies ramp up before the clock starts",
+        f"VSUPPLY vdd 0 pwl(0 0 {RAMP:g} {supply:g})",
+        f"VPOWER pvdd 0 pwl(0 0 {RAMP:g} {supply:g})",
+        "IREF vdd ibias 10u",
+        f"VVREF vref_source 0 pwl(0 0 {RAMP:g} {FULL_SCALE:g})",
+        "RVREF vref_source vref 20",
+        "",
+        "* clock and stream through 200 ohm",
+        f"VCLK clk_source 0 pulse(0 {supply:g} {FIRST_EDGE - EDGE / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
+        "RCLK clk_source clk 200",
+        f"VD1 d1_source 0 pwl({_pwl(d1, supply)})",
+        "RD1 d1_source d1 200",
+        f"VD0 d0_source 0 pwl({_pwl(d0, supply)})",
+        "RD0 d0_source d0 200",
+        "",
+        "* static pins",
+    ]
+    for bit, value in enumerate(trim_bits):
+        lines.append(f"RTRIM{bit} {'vdd' if value else '0'} trim{bit} 200")
+    lines += ["RTEN 0 ten 200", "RTS1 0 ts1 200", "RTS0 0 ts0 200", "CQ1 q1 0 100f", "CQ0 q0 0 100f", ""]
+    lines.append("X1 vdd 0 pvdd 0 clk vref ibias d1 d0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ten ts1 ts0 hp hn q1 q0 demure_bridge")
+    if run.receiver:
+        lines += ["", "* receiver", "RRECEIVER hp receiver_mid 32", "LRECEIVER receiver_mid hn 1m", "RLOSS receiver_mid hn 200k"]
+    lines += [
+        "",
+        ".options method=gear",
+        f".tran 0.5n {stop:.6e} 0 5n",
+        ".control",
+        f"save {' '.join(PROBES)}",
+        "run",
+        f"wrdata {run.name}.dat {' '.join(PROBES)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _simulate(run, folder, header, netlist):
+    path = folder / f"{run.name}.sp"
+    path.write_text(deck(run, header, netlist))
+    log = folder / f"{run.name}.log"
+    started = clock.time()
+    print(f"  {run.name}: {len(run.codes)} clocks, code {run.trim}, {run.supply:g} V", flush=True)
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    run.cpu_seconds = usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace")
+    if process.returncode != 0 or "simulation(s) aborted" in text or "timestep too small" in text:
+        raise MeasureError(f"ngspice failed on {path}; see {log}")
+    time, columns = read_columns(folder / f"{run.name}.dat", len(PROBES))
+    if time[-1] < edge_time(len(run.codes)):
+        raise MeasureError(f"{run.name} ended at {time[-1]:g} s, before its last clock")
+    run.data = dict(zip(PROBES, columns), time=time)
+    print(f"  {run.name}: done in {clock.time() - started:.0f} s", flush=True)
+    return run
+
+
+def simulate(runs, folder, workers=4):
+    """Run every loop transient, at most `workers` at once, one ngspice thread each."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda run: _simulate(run, folder, header, netlist), runs))

@@ -1,0 +1,69 @@
+"""Window averages of the bridge output."""
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, count):
+    """Read an ngspice wrdata file holding `count` vectors against time."""
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+    if rows.shape[0] < 2 or rows.shape[1] != 2 * count:
+        raise MeasureError(f"{path}: expected {2 * count} columns and at least two rows, got {rows.shape}")
+    time = rows[:, 0]
+    if np.any(np.diff(time) < 0) or not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: time is not increasing or a value is not finite")
+    return time, [rows[:, 2 * index + 1] for index in range(count)]
+
+
+def value_at(time, values, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"instant {instant:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    return float(np.interp(instant, time, values))
+
+
+def window_average(time, values, start, stop):
+    """Time average of a piecewise-linear waveform between start and stop."""
+    if stop <= start:
+        raise MeasureError("the window is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.concatenate(([value_at(time, values, start)], values[inside], [value_at(time, values, stop)]))
+    return float(np.trapezoid(levels, points) / (stop - start))
+
+
+def charge_corrected(average, state_start, state_stop, clocks, integrator_ratio):
+    """Average output corrected for the first integrator's charge change over the window.
+
+    Over N clocks the feedback charge equals the input charge less CI1 times the change of y1, so a
+    plain average is off by (CI1/CS1) * dy1 / N of the input's scale; adding that back leaves only
+    the loop's own error.
+    """
+    if clocks <= 0:
+        raise MeasureError("the window holds no clock")
+    return average + integrator_ratio * (state_stop - state_start) / clocks
+
+
+def sliding_corrected(time, output, state, starts, clocks, period, integrator_ratio):
+    """Mean and spread of charge-corrected averages over windows of `clocks` periods from each start.
+
+    Charge held outside the first integrator (the RF lines' own capacitance) makes single windows err
+    by a bounded amount that depends on where they end; the mean over neighbouring starts cancels it.
+    """
+    if not len(starts):
+        raise MeasureError("no window start given")
+    values = []
+    for start in starts:
+        stop = start + clocks * period
+        plain = window_average(time, output, start, stop)
+        values.append(charge_corrected(plain, value_at(time, state, start), value_at(time, state, stop), clocks, integrator_ratio))
+    return float(np.mean(values)), float(np.max(values) - np.min(values))

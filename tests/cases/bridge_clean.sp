@@ -1,0 +1,54 @@
+bridge measurement known answer: clean drive
+* Gates driven with 4 ns between the 1 ns edges of the leaving and the entering switch
+.include kit_tt.spice
+.include hbridge.spice
+.param vdd=1.2
+.param ipre=28m
+
+* Supply
+VPVDD pvdd 0 {vdd}
+
+* Bridge and receiver with its current preset at the start
+XHB gpp gnp gpn gnn hp hn pvdd 0 hbridge
+RREC hp rx 32
+LREC rx hn 1m
+RPAR rx hn 200k
+IPRE hn rx PWL(0 {ipre} 100p 0)
+
+* Threshold replica, biased at half the supply across each switch
+XREP vthgp 0 prepd vthgn repd repd prepd 0 hbridge
+VREPP prepd 0 {vdd}
+VREPGP vthgp 0 {vdd-0.4}
+VREPGN vthgn 0 0.4
+VREPD repd 0 {vdd/2}
+
+* Requests, 1 ns ahead of the first gate edge
+VHPON hpon 0 PWL(0 0 99n 0 99.1n {vdd} 199n {vdd} 199.1n 0)
+VHNON hnon 0 PWL(0 0 299n 0 299.1n {vdd} 399n {vdd} 399.1n 0)
+RHPON hpon 0 1meg
+RHNON hnon 0 1meg
+
+* Gate drive, 0 +1 0 on HP, then 0 -1 0 on HN
+VGNP gnp 0 PWL(0 {vdd} 100n {vdd} 101n 0 204n 0 205n {vdd})
+VGPP gpp 0 PWL(0 {vdd} 104n {vdd} 105n 0 200n 0 201n {vdd})
+VGNN gnn 0 PWL(0 {vdd} 300n {vdd} 301n 0 404n 0 405n {vdd})
+VGPN gpn 0 PWL(0 {vdd} 304n {vdd} 305n 0 400n 0 401n {vdd})
+
+.control
+op
+let vthn = @n.xrep.xmnn.nsg13_lv_nmos[vth]
+let vthp = @n.xrep.xmpp.nsg13_lv_pmos[vth]
+set wr_vecnames
+set wr_singlescale
+wrdata bridge_vth.txt vthn vthp
+save v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(pvdd)
+save @n.xhb.xmpp.nsg13_lv_pmos[ids] @n.xhb.xmnp.nsg13_lv_nmos[ids]
+save @n.xhb.xmpn.nsg13_lv_pmos[ids] @n.xhb.xmnn.nsg13_lv_nmos[ids]
+tran 0.1n 480n 0 0.1n
+let idpp = @n.xhb.xmpp.nsg13_lv_pmos[ids]
+let idnp = @n.xhb.xmnp.nsg13_lv_nmos[ids]
+let idpn = @n.xhb.xmpn.nsg13_lv_pmos[ids]
+let idnn = @n.xhb.xmnn.nsg13_lv_nmos[ids]
+wrdata bridge_nov_case.txt v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(pvdd) idpp idnp idpn idnn
+.endc
+.end

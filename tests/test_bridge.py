@@ -1,0 +1,242 @@
+"""Tests of the bridge measurements"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import bridge
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.2
+VTH = 0.4
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data)
+
+
+def ramp(time, start, begin, end):
+    """1 ns linear edge from begin to end starting at start (seconds)."""
+    fraction = np.clip((time - start) / 1e-9, 0.0, 1.0)
+    return begin + fraction * (end - begin)
+
+
+def synthetic_nov(path, gap_p, gap_n, overlap_current=0.0, output_high=1.0):
+    """HP goes 0 to +1 at 20 ns, HN 0 to -1 at 60 ns; the entering gate starts gap ns later.
+
+    overlap_current adds a pulse of that height to both channel currents at 30 ns, with the
+    output at output_high times the supply.
+    """
+    time = np.linspace(0, 100e-9, 20001)
+    high = np.full_like(time, VDD)
+    columns = {"time": time, "v(pvdd)": high}
+    for side, start, gap in (("p", 20e-9, gap_p), ("n", 60e-9, gap_n)):
+        request = ramp(time, start - 1e-9, 0.0, VDD)
+        columns[f"v(h{side}on)"] = request
+        columns[f"v(gn{side})"] = ramp(time, start, VDD, 0.0)
+        columns[f"v(gp{side})"] = ramp(time, start + gap * 1e-9, VDD, 0.0)
+        columns[f"v(h{side})"] = ramp(time, start + gap * 1e-9 + 0.5e-9, 0.0, VDD * output_high)
+        pulse = overlap_current * np.exp(-((time - start - 10e-9) / 0.2e-9) ** 2)
+        columns[f"idp{side}"] = pulse
+        columns[f"idn{side}"] = 2 * pulse
+    write_table(path, {name: columns[name] for name in bridge.NOV_COLUMNS})
+
+
+def synthetic_vth(path):
+    write_table(path, {"vdd": np.array([0.0]), "vthn": np.array([VTH]),
+                       "vthp": np.array([VTH])})
+
+
+def run_nov(folder, runs, capsys, start="5n"):
+    os.environ["SIGNOFF_DIR"] = str(folder)
+    code = bridge.main(["nov", *runs, "--vth", "vth.txt", "--start", start])
+    output = capsys.readouterr()
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", output.out, re.M))
+    return code, {name: float(value) for name, value in figures.items()}, output.err
+
+
+def expected_gap(gap, vthn=VTH, vthp=VTH, vdd=VDD):
+    return gap + (vthn + vthp - vdd) / vdd
+
+
+def test_dead_time_and_shoot_known_answer(tmp_path, capsys):
+    print("synthetic run: 3 ns and 5 ns gaps, 500 uA overlap")
+    synthetic_vth(tmp_path / "vth.txt")
+    synthetic_nov(tmp_path / "a.txt", 3.0, 5.0, overlap_current=500e-6, output_high=0.6)
+    code, figures, _ = run_nov(tmp_path, ["a.txt"], capsys)
+    assert code == 0
+    assert figures["dead_ns"] == pytest.approx(expected_gap(3.0), abs=0.01)
+    assert figures["shoot_ua"] == pytest.approx(500, rel=0.01)
+    assert figures["vds_peak_v"] == pytest.approx(VDD, abs=0.01)
+
+
+def test_delay_known_answer(tmp_path, capsys):
+    print("synthetic run: request and output edges 4.5 ns apart at mid-rail")
+    synthetic_vth(tmp_path / "vth.txt")
+    synthetic_nov(tmp_path / "a.txt", 3.0, 3.0)
+    code, figures, _ = run_nov(tmp_path, ["a.txt"], capsys)
+    assert code == 0
+    # request crosses mid-rail at start - 0.5 ns, output at start + 3 + 1 ns
+    assert figures["delay_ns"] == pytest.approx(4.5, abs=0.01)
+
+
+def test_overlap_reads_as_negative_gap(tmp_path, capsys):
+    print("synthetic run: entering gate leads the leaving gate by 1 ns")
+    synthetic_vth(tmp_path / "vth.txt")
+    synthetic_nov(tmp_path / "a.txt", -1.0, 3.0)
+    code, figures, _ = run_nov(tmp_path, ["a.txt"], capsys)
+    assert code == 0
+    assert figures["dead_ns"] == pytest.approx(expected_gap(-1.0), abs=0.01)
+    assert figures["dead_ns"] < 0
+
+
+def test_reverse_current_is_not_shoot_through(tmp_path, capsys):
+    print("synthetic run: overlap pulse while the output sits above PVDD")
+    synthetic_vth(tmp_path / "vth.txt")
+    synthetic_nov(tmp_path / "a.txt", 3.0, 3.0, overlap_current=500e-6, output_high=1.5)
+    code, figures, _ = run_nov(tmp_path, ["a.txt"], capsys)
+    assert code == 0
+    assert figures["shoot_ua"] < 1.0
+    assert figures["vds_peak_v"] == pytest.approx(1.5 * VDD, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [("a.txt", "b.txt"), ("b.txt", "a.txt")])
+def test_worst_of_runs_in_both_orders(tmp_path, capsys, order):
+    print(f"synthetic runs in order {order}")
+    synthetic_vth(tmp_path / "vth.txt")
+    synthetic_nov(tmp_path / "a.txt", 3.0, 5.0, overlap_current=50e-6, output_high=0.6)
+    synthetic_nov(tmp_path / "b.txt", 4.0, 1.5, overlap_current=700e-6, output_high=0.6)
+    code, figures, _ = run_nov(tmp_path, list(order), capsys)
+    assert code == 0
+    assert figures["dead_ns"] == pytest.approx(expected_gap(1.5), abs=0.01)
+    assert figures["shoot_ua"] == pytest.approx(700, rel=0.01)
+
+
+def test_missing_run_fails(tmp_path, capsys):
+    print("missing run file")
+    synthetic_vth(tmp_path / "vth.txt")
+    code, figures, error = run_nov(tmp_path, ["absent.txt"], capsys)
+    assert code != 0 and not figures
+    assert "no such file" in error
+
+
+def test_garbled_run_fails(tmp_path, capsys):
+    print("garbled run file")
+    synthetic_vth(tmp_path / "vth.txt")
+    synthetic_nov(tmp_path / "a.txt", 3.0, 3.0)
+    text = (tmp_path / "a.txt").read_text().splitlines()
+    text[50] = text[50].replace("e", "x", 1)
+    (tmp_path / "a.txt").write_text("\n".join(text) + "\n")
+    code, figures, error = run_nov(tmp_path, ["a.txt"], capsys)
+    assert code != 0 and not figures
+    assert "unreadable" in error
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    print("run file without the channel currents")
+    synthetic_vth(tmp_path / "vth.txt")
+    time = np.linspace(0, 1e-8, 11)
+    write_table(tmp_path / "a.txt", {"time": time, "v(hp)": time})
+    code, figures, error = run_nov(tmp_path, ["a.txt"], capsys)
+    assert code != 0 and not figures
+    assert "missing columns" in error
+
+
+def test_run_without_state_change_fails(tmp_path, capsys):
+    print("run that ends before any state change")
+    synthetic_vth(tmp_path / "vth.txt")
+    synthetic_nov(tmp_path / "a.txt", 3.0, 3.0)
+    code, figures, error = run_nov(tmp_path, ["a.txt"], capsys, start="90n")
+    assert code != 0 and not figures
+
+
+def synthetic_ron(path, r_plus, r_minus):
+    time = np.linspace(0, 1e-6, 101)
+    current = np.where(time < 0.5e-6, 28e-3, -28e-3)
+    rail = 1.08
+    share_high = 0.55
+    drop_plus, drop_minus = 28e-3 * r_plus, 28e-3 * r_minus
+    hp = np.where(time < 0.5e-6, rail - share_high * drop_plus, (1 - share_high) * drop_minus)
+    hn = np.where(time < 0.5e-6, (1 - share_high) * drop_plus, rail - share_high * drop_minus)
+    write_table(path, {"time": time, "v(hp)": hp, "v(hn)": hn,
+                       "v(pvdd)": np.full_like(time, rail), "iload": current})
+
+
+@pytest.mark.parametrize("values", [(1.4, 1.6), (1.6, 1.4)])
+def test_path_resistance_worst_state(tmp_path, capsys, values):
+    print(f"synthetic path resistance {values} ohm for +1 and -1")
+    synthetic_ron(tmp_path / "ron.txt", *values)
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    code = bridge.main(["ron", "ron.txt", "--sample", "400n", "1", "--sample", "900n", "-1"])
+    output = capsys.readouterr().out
+    assert code == 0
+    assert float(re.search(r"path_ohm = (\S+)", output).group(1)) == pytest.approx(1.6, rel=1e-6)
+
+
+def test_path_resistance_wrong_state_fails(tmp_path, capsys):
+    print("path resistance sampled in the wrong state")
+    synthetic_ron(tmp_path / "ron.txt", 1.4, 1.6)
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    code = bridge.main(["ron", "ron.txt", "--sample", "400n", "-1"])
+    assert code != 0
+    assert "path_ohm" not in capsys.readouterr().out
+
+
+def test_path_resistance_garbled_argument_fails(tmp_path, capsys):
+    print("path resistance with a garbled state")
+    synthetic_ron(tmp_path / "ron.txt", 1.4, 1.6)
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    assert bridge.main(["ron", "ron.txt", "--sample", "400n", "up"]) != 0
+
+
+def run_case(tmp_path, deck):
+    """Run a known-answer deck in ngspice with the kit's tt models."""
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    spiceinit = pdk / "libs.tech" / "ngspice" / ".spiceinit"
+    models = pdk / "libs.tech" / "ngspice" / "models"
+    assert spiceinit.is_file(), f"kit start-up file not found: {spiceinit}"
+    assert shutil.which("ngspice"), "ngspice not found"
+
+    # take the kit's osdi lines, resolved for this kit
+    osdi = [line.replace("$PDK_ROOT", str(pdk.parent)).replace("$PDK", "ihp-sg13g2").replace("'", "")
+            for line in spiceinit.read_text().splitlines() if line.startswith("osdi")]
+    assert osdi, "no osdi lines in the kit's start-up file"
+    (tmp_path / ".spiceinit").write_text("set ng_nomodcheck\n" + "\n".join(osdi) + "\n")
+    (tmp_path / "kit_tt.spice").write_text(
+        f".lib {models}/cornerMOSlv.lib mos_tt\n.temp 27\n")
+    shutil.copy(ROOT / "cells" / "hbridge.spice", tmp_path)
+    shutil.copy(ROOT / "tests" / "cases" / deck, tmp_path)
+
+    print(f"ngspice {deck}")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=600)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    os.rename(tmp_path / "bridge_vth.txt", tmp_path / "vth.txt")
+    return bridge.read_thresholds(str(tmp_path / "vth.txt"))
+
+
+def test_case_overlapping_drive(tmp_path, capsys):
+    run_case(tmp_path, "bridge_overlap.sp")
+    code, figures, _ = run_nov(tmp_path, ["bridge_nov_case.txt"], capsys, start="50n")
+    print(f"overlapping drive: {figures}")
+    assert code == 0
+    assert figures["shoot_ua"] > 1000
+    assert figures["dead_ns"] < 0
+
+
+def test_case_clean_drive(tmp_path, capsys):
+    vthn, vthp = run_case(tmp_path, "bridge_clean.sp")
+    code, figures, _ = run_nov(tmp_path, ["bridge_nov_case.txt"], capsys, start="50n")
+    print(f"clean drive, 28 mA preset: {figures}")
+    assert code == 0
+    assert figures["shoot_ua"] < 5
+    assert figures["dead_ns"] == pytest.approx(expected_gap(4.0, vthn, vthp), abs=0.05)

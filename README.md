@@ -1,0 +1,98 @@
+# demure-bridge
+
+demure-bridge is a closed-loop, three-level class-D driver for the receiver of a hearing aid, on IHP
+SG13G2. It takes a 2-bit, three-level stream at 6.4 MHz (an oversampling ratio of 160 over 20 kHz) and
+drives the receiver from an lv-MOS H-bridge on the SoC's 1.2 V rail. A second-order feedforward
+sigma-delta loop sets the bridge's pulse density. Its first integrator is a hybrid: a 1 pF switched
+capacitor CS1 takes the discrete-time input, and a trimmable rppd array RF takes the continuous-time
+bridge output into the same active-RC integrator, so the loop suppresses supply and switching noise at
+the pins that the receiver sees. The technique follows "A sigma-delta modulator based class-D audio
+amplifier with digital input" (section III.1, the analog sigma-delta modulator).
+
+```
+               VREF                          TRIM6..0
+                |                               |
+ D1,D0 --> [state_logic: D register] --> [CS1 DAC] --> summing <-- [RF arrays] <----- HP, HN
+                                                          nodes                          ^
+                                                            |                            |
+                                           [ota1, CI1]  -- y1 --> [int2] -- y2           |
+                                                int1_core   |                |           |
+                                                            +--> quant3 <----+           |
+                                                                   | QP, QN              |
+ CLK --> [clkgen] -- phases, strobes                               v                     |
+   |                                      TEN, TS --> [state_logic: state mux] --> Q1, Q0|
+   +--> [guard] -- HOLD, RST                                       |                     |
+                                                              [nov_buf] --> [hbridge] --+--> receiver
+                                                                             PVDD, PVSS      32 ohm + 1 mH
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3 with the packages in
+`requirements.txt`, and `signoff`, the project's sign-off tool, which judges every figure against the
+locked limits in `signoff/demure_bridge.limits.toml`. Only a run whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+| Command | What it does |
+|:--|:--|
+| `make test` | the test command: unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
+| `make sim` | the whole circuit at tt on a 20 kHz sine at -6 dBFS, written to `doc/waves_tt.png` |
+| `make fullscale` | the full-scale stream (+1 for 200 clocks, then -1) at tt, outside CI |
+| `make match` | ota1's offset and the P/N mismatch of RF, the cancel resistors and CS1 on 40 fixed-seed samples at tt, outside CI |
+
+`.ci/run` installs the Python packages in a virtual environment under `build/` and runs `make test`.
+One bench at one corner runs with `signoff sim signoff/demure_bridge.toml BENCH --corner tt`.
+
+## Interface
+
+| Port | Direction | Description |
+|:--|:--|:--|
+| VDD, VSS | supply | 1.08 to 1.32 V for the loop, the logic and the gate drivers |
+| PVDD, PVSS | supply | the same rail on pins of its own, for the bridge switches alone |
+| CLK | input | 6.4 MHz, 50% duty; the quantizer decides on the rising edge |
+| VREF | input | 0.9 V reference, the input DAC's level |
+| IBIAS | input | 10 uA into the IP; every bias is mirrored from it |
+| D1, D0 | input | the stream: 01 = +1, 11 = -1, 00 = 0, and 10 is taken as 0; D may change up to 10 ns after CLK rises and is registered on the falling edge |
+| TRIM6 to TRIM0 | input | static code, RF = 161.7 kohm x (0.78 + 0.44 x code / 127) |
+| TEN, TS1, TS0 | input | static test pins; with TEN high the bridge holds the state TS (encoded as D) and both integrators are held in reset. CLK must run while TEN is high, because the guard holds the bridge at 0 whenever CLK stops |
+| HP, HN | output | half-bridge outputs to the receiver |
+| Q1, Q0 | output | the quantizer's code (encoded as D), for the production test logic |
+
+Full scale is 0.9 V of averaged differential output, V(HP) - V(HN). A stream of all +1 is full scale,
+about 28 mA in a 32 ohm receiver.
+
+## Design
+
+Each block is one hand-written ngspice subcircuit in `cells/`. The top cell `demure_bridge` wires
+them with estimated wire loads (the kit's `cparasitic`).
+
+| Block | Contents |
+|:--|:--|
+| `bias` | 10 uA mirror into each analog block, VCM = VDD/2 |
+| `clkgen` | non-overlapping phases P1 (CLK low) and P2 (CLK high), early phases for bottom-plate switching, comparator strobe |
+| `guard` | power-on and missing-clock detector; holds state 0 and both integrators in reset until CLK runs, releases on a CLK edge |
+| `int1_core` | ota1, CI1 (8 pF a side) with reset, CS1 as two 0.5 pF halves a side, two RF arrays, the common-mode cancel network (2 x RF from a NOR of HP and HN) and 2 x RF to VSS |
+| `ota1` | two-stage fully differential op-amp, PMOS input, feedforward compensation, continuous-time CMFB |
+| `rf_array` | rppd trim array, seven binary segments with NMOS bypass switches |
+| `int2` | switched-capacitor integrator (CS2/CI2 = 1/4) on a folded-cascode OTA with switched-capacitor CMFB |
+| `quant3` | two offset-storing comparators at u = y1 + 2 y2 = +50 mV and -50 mV |
+| `state_logic` | D register, TEN and TS synchronisers, state mux, Q outputs |
+| `nov_buf`, `hbridge` | gate-sensing non-overlap drivers and two lv-MOS half-bridges |
+
+The loop's coefficients (CS1/CI1 = 1/8, CS2/CI2 = 1/4, a1 = 1, a2 = 2, thresholds at u = +-50 mV)
+were chosen on a behavioural model for an out-of-band noise gain below 2, integrator swings below 0.3 V
+and stable operation at 90% density with the bridge's levels at ss_hot.
+
+## Verification
+
+VERIFICATION_TEXT
+
+## Status
+
+Every row of the specification that is not met, and every part that is not built yet, stands in
+`signoff/pending`, which CI prints. The design review and its coverage are in `doc/design_review.rst`,
+and the design failures met so far, with cause and fix, are in `doc/notes/`.

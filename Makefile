@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff sim fullscale match
+.PHONY: test unit signoff sim fullscale match checks
 
 # unit tests of the measurement code, then every sign-off configuration
 test: unit signoff
@@ -28,3 +28,9 @@ fullscale:
 # ota1 offset and P/N mismatch on 40 fixed-seed samples at tt, outside CI
 match:
 	signoff sim signoff/demure_bridge.toml int1_match --corner tt --samples 40
+
+# block checks at tt, outside CI
+checks:
+	for bench in clkgen_timing state_logic_check guard_check int2_step bridge_power; do \
+		signoff sim signoff/demure_bridge.toml $$bench --corner tt || exit $$?; \
+	done

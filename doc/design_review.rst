@@ -58,15 +58,18 @@ marked *open* names the part of the work that will cover it and stands in ``sign
      - high
      - A stopped or not yet running CLK leaves the bridge at +1 or -1 with 35 to 39 mA of DC in the
        receiver, and the restart clicks.
-     - The guard holds state 0 and resets both integrators until CLK runs.
-     - *open*: the guard and its clock-stop and late-clock runs are not built yet.
+     - The guard holds state 0 and resets both integrators until CLK runs, and releases them on a
+       rising CLK edge.
+     - ``guard_check`` (CLK stopped for 5 us: hold within 0.5 us, release on restart) and every loop
+       transient, which starts from a supply ramp; the clock-stop and late-clock runs on the whole
+       circuit are *open*.
    * - DR7
      - medium
      - A forced state rails int1, an asynchronous TEN can cut a dead time short, and leaving test mode
        gives clocks of opposite full scale.
-     - TEN and TS pass two flip-flops on CLK before the state mux. The integrator reset while TEN is
-       high comes with the guard.
-     - Synchronisers in ``state_logic``; the TEN toggle run is *open* (guard).
+     - TEN passes two flip-flops and TS one on CLK before the state mux, and the guard holds both
+       integrators in reset while the synchronised TEN is high.
+     - ``state_logic_check`` and ``guard_check``; the TEN toggle run on the whole circuit is *open*.
    * - DR8
      - medium
      - Production test logic that registers Q on the rising CLK edge races the quantizer's decision.
@@ -91,20 +94,26 @@ marked *open* names the part of the work that will cover it and stands in ``sign
        feedback, which the loop copies to the output as second harmonic; the model's corners have
        matched sides.
      - Extract the P/N mismatch from fixed-seed int1_core samples and run the model with the worst.
-     - *open*: the model and its characterisation.
+       ``int1_match`` (40 samples at tt, schematic) reads RF P/N within 0.22% (sigma 0.11%), the cancel
+       resistors within 0.42% (sigma 0.15%) and the CS1 halves within 0.10% (sigma 0.05%).
+     - ``make match`` measures the mismatch; carrying it into the model's SNDR is *open* (model).
    * - SR2
      - medium
      - ota1's offset reaches the output times a noise gain of about 2.5, and the tracking budget has
        no room for it.
-     - Measure ota1's offset on fixed-seed samples before layout and hold gain error plus 2.5 times
-       the offset within 1%.
-     - *open*: a mismatch run of loop_dc.
+     - Measure ota1's offset on fixed-seed samples before layout and hold gain error plus the noise
+       gain times the offset within 1%. ``int1_match`` (40 samples at tt, schematic) reads ota1's offset
+       from -2.6 to +2.0 mV (sigma 0.98 mV), and the summing nodes' loading gives a noise gain near 3,
+       so the worst sample moves the output by about 0.87% of full scale. Chopping or auto-zeroing ota1
+       is the likely fix.
+     - ``make match``; the fix and a mismatch run of loop_dc are *open*.
    * - SR3
      - medium
      - With CLK stopped, the guard holds state 0 while TEN is high, so an on-resistance test with CLK
        stopped measures both NMOS and no PMOS.
-     - The interface states that CLK must run while TEN forces a state.
-     - ``bridge_ron`` runs with CLK; the guard's priority is *open* (guard).
+     - TEN resets only the integrators, and the bridge follows TS while CLK runs. The guard's hold
+       depends on the clock alone, and the interface states that CLK must run while TEN forces a state.
+     - ``bridge_ron`` runs with CLK; ``guard_check`` shows the hold and the reset while TEN is high.
    * - SR4
      - medium
      - A switched-capacitor integrator has another feedback factor and load in each phase, so a bench

@@ -70,7 +70,7 @@ def _pwl(levels, supply):
     return " ".join(points)
 
 
-def deck(run, header, netlist):
+def deck(run, header, netlist, method):
     supply = run.supply
     d1 = [1 if code < 0 else 0 for code in run.codes]
     d0 = [1 if code != 0 else 0 for code in run.codes]
@@ -102,12 +102,16 @@ def deck(run, header, netlist):
     for bit, value in enumerate(trim_bits):
         lines.append(f"RTRIM{bit} {'vdd' if value else '0'} trim{bit} 200")
     lines += ["RTEN 0 ten 200", "RTS1 0 ts1 200", "RTS0 0 ts0 200", "CQ1 q1 0 100f", "CQ0 q0 0 100f", ""]
+    # pad and ESD capacitance of each input pin; without it the pins are gate-only nodes on which
+    # ngspice's timestep collapsed in about one run in five
+    pins = ["clk", "d1", "d0", "vref", "ibias", "ten", "ts1", "ts0"] + [f"trim{bit}" for bit in range(7)]
+    lines += [f"CPIN_{pin} {pin} 0 1p" for pin in pins] + [""]
     lines.append("X1 vdd 0 pvdd 0 clk vref ibias d1 d0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ten ts1 ts0 hp hn q1 q0 demure_bridge")
     if run.receiver:
         lines += ["", "* receiver", "RRECEIVER hp receiver_mid 32", "LRECEIVER receiver_mid hn 1m", "RLOSS receiver_mid hn 200k"]
     lines += [
         "",
-        ".options method=gear",
+        f".options method={method}",
         f".tran 0.5n {stop:.6e} 0 5n",
         ".control",
         f"save {' '.join(PROBES)}",
@@ -119,20 +123,27 @@ def deck(run, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def _simulate(run, folder, header, netlist):
+def _ngspice(run, folder, header, netlist, method):
     path = folder / f"{run.name}.sp"
-    path.write_text(deck(run, header, netlist))
-    log = folder / f"{run.name}.log"
-    started = clock.time()
-    print(f"  {run.name}: {len(run.codes)} clocks, code {run.trim}, {run.supply:g} V", flush=True)
+    path.write_text(deck(run, header, netlist, method))
+    log = folder / f"{run.name}.{method}.log"
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    run.cpu_seconds = usage.ru_utime + usage.ru_stime
+    run.cpu_seconds += usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    if process.returncode != 0 or "simulation(s) aborted" in text or "timestep too small" in text:
-        raise MeasureError(f"ngspice failed on {path}; see {log}")
+    return process.returncode == 0 and "simulation(s) aborted" not in text and "timestep too small" not in text.lower()
+
+
+def _simulate(run, folder, header, netlist):
+    started = clock.time()
+    print(f"  {run.name}: {len(run.codes)} clocks, code {run.trim}, {run.supply:g} V", flush=True)
+    # trapezoidal integration is about 30% faster here; Gear repeats a run that it cannot finish
+    if not _ngspice(run, folder, header, netlist, "trap"):
+        print(f"  {run.name}: trapezoidal run stopped, repeating with Gear", flush=True)
+        if not _ngspice(run, folder, header, netlist, "gear"):
+            raise MeasureError(f"ngspice failed on {folder / run.name}.sp with both methods; see its logs")
     time, columns = read_columns(folder / f"{run.name}.dat", len(PROBES))
     if time[-1] < edge_time(len(run.codes)):
         raise MeasureError(f"{run.name} ended at {time[-1]:g} s, before its last clock")

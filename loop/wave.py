@@ -10,8 +10,9 @@ import numpy as np
 from loop.run import FULL_SCALE, PERIOD, ROOT, Run, edge_time, simulate, stream
 from measure.average import MeasureError
 
-CLOCKS = 360
+CLOCKS = 180
 SINE_CLOCKS = 320
+SINE_START = 20
 TYPICAL_CODE = 54
 PICTURE = ROOT / "doc" / "waves_tt.png"
 
@@ -23,8 +24,8 @@ def main():
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
-    levels = [0.5 * math.sin(2 * math.pi * index / SINE_CLOCKS) if index >= CLOCKS - SINE_CLOCKS else 0.0 for index in range(CLOCKS)]
-    print(f"wave at {os.environ.get('SIGNOFF_CORNER')}: 20 kHz sine at -6 dBFS", flush=True)
+    levels = [0.5 * math.sin(2 * math.pi * (index - SINE_START) / SINE_CLOCKS) if index >= SINE_START else 0.0 for index in range(CLOCKS)]
+    print(f"wave at {os.environ.get('SIGNOFF_CORNER')}: half a period of a 20 kHz sine at -6 dBFS", flush=True)
     (run,) = simulate([Run("wave", stream(levels), TYPICAL_CODE, supply)], folder)
 
     # resample on a uniform grid for the running average
@@ -42,15 +43,17 @@ def main():
     axes[0].set_ylabel("V")
     axes[0].legend(loc="upper right", fontsize=7)
     axes[1].plot(microseconds, averaged, linewidth=0.8)
-    axes[1].plot(microseconds, [FULL_SCALE * 0.5 * math.sin(2 * math.pi * ((value - edge_time(CLOCKS - SINE_CLOCKS)) / PERIOD) / SINE_CLOCKS)
-                                if value >= edge_time(CLOCKS - SINE_CLOCKS) else 0.0 for value in time], linewidth=0.6, linestyle="--")
+    # the input, delayed by the clock and a half that the DAC register and CS1 take
+    onset = edge_time(SINE_START) + 1.5 * PERIOD
+    axes[1].plot(microseconds, [FULL_SCALE * 0.5 * math.sin(2 * math.pi * ((value - onset) / PERIOD) / SINE_CLOCKS)
+                                if value >= onset else 0.0 for value in time], linewidth=0.6, linestyle="--")
     axes[1].set_ylabel("16-clock mean, V")
     axes[2].plot(microseconds, data["v(x1.y1p)"] - data["v(x1.y1n)"], linewidth=0.5)
     axes[2].set_ylabel("y1, V")
     axes[3].plot(microseconds, data["v(x1.y2p)"] - data["v(x1.y2n)"], linewidth=0.5)
     axes[3].set_ylabel("y2, V")
     axes[3].set_xlabel("time, us")
-    figure.suptitle("demure-bridge schematic at tt, code 54, 20 kHz at -6 dBFS (make sim)", fontsize=9)
+    figure.suptitle("demure-bridge schematic at tt, code 54: half a period of 20 kHz at -6 dBFS (make sim)", fontsize=9)
     figure.tight_layout()
     PICTURE.parent.mkdir(exist_ok=True)
     figure.savefig(PICTURE, dpi=90)

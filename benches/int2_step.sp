@@ -1,4 +1,4 @@
-int2 transient check
+Second integrator step response
 .include ../cells/int2.spice
 
 * supplies and bias
@@ -38,9 +38,14 @@ CLN y2n 0 450f
 .tran 0.5n 6u
 .control
 run
-wrdata int2_tran.txt v(y2p) v(y2n) v(x1.sp) v(x1.sn) v(x1.cmc)
-let y2 = v(y2p)-v(y2n)
-let cm = (v(y2p)+v(y2n))/2
-print y2[length(y2)-1] cm[length(cm)-1]
+* y2 should step by CS2/CI2 x 20 mV = 5 mV a clock once the reset is released
+let y2 = v(y2p) - v(y2n)
+let cm = (v(y2p) + v(y2n)) / 2
+meas tran y2_early find y2 at=1957.5n
+meas tran y2_late find y2 at=3520n
+meas tran cm_late find cm at=3520n
+let y2_step_mv = (y2_late - y2_early) / 10 * 1000
+let y2_cm_mv = cm_late * 1000
+print y2_step_mv y2_cm_mv
 .endc
 .end

@@ -1,4 +1,4 @@
-clkgen timing
+Clock phase timing
 VDD vdd 0 pwl(0 0 100n {vdd})
 VCLK clks 0 pulse(0 {vdd} 200n 1n 1n 77.125n 156.25n)
 RCLK clks clk 200

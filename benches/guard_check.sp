@@ -1,4 +1,4 @@
-guard check
+Guard release and hold
 VDD vdd 0 pwl(0 0 1u {vdd})
 * clock from 1.25 us, stopped (low) from 4 us to 9 us
 VCLK clks 0 pulse(0 {vdd} 1.25u 1n 1n 77.125n 156.25n)

@@ -1,4 +1,4 @@
-bridge drive power at a state sequence of 0 +1 0 -1
+Bridge drive power
 .options method=gear reltol=1e-4
 
 * Supplies, ramped

@@ -42,6 +42,7 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 | `make test` | the test command: unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
 | `make sim` | the whole circuit at tt on a 20 kHz sine at -6 dBFS, written to `doc/waves_tt.png` |
 | `make fullscale` | the full-scale stream (+1 for 200 clocks, then -1) at tt, outside CI |
+| `make checks` | block checks at tt: clock phases, state logic, guard, int2 step, bridge drive power |
 | `make match` | ota1's offset and the P/N mismatch of RF, the cancel resistors and CS1 on 40 fixed-seed samples at tt, outside CI |
 
 `.ci/run` installs the Python packages in a virtual environment under `build/` and runs `make test`.
@@ -89,7 +90,40 @@ and stable operation at 90% density with the bridge's levels at ss_hot.
 
 ## Verification
 
-VERIFICATION_TEXT
+Every row of the specification has one bench, named as its figure's prefix in the locked limits.
+`signoff run` runs them at the four locked corners (tt; ss at 1.08 V and 85 C or 0 C; ff at 1.32 V
+and 0 C, with resistors and capacitors at their matching corners).
+
+| Bench | Kind | What it runs |
+|:--|:--|:--|
+| `ota1_ac` | deck | int1_core as an integrator with real loads, both loops opened by double injection at its loop-break ports, switches held in each phase in turn; the worse phase's gain, unity-gain frequency, phase margin and CMFB margin |
+| `ota2_ac` | deck | a bare ota2 with int2's capacitors and a real quantizer load, held in P1 and in P2; the smaller margin |
+| `cmp_offset` | deck | quant3 with auto-zero running and a slow ramp of y1; the worse comparator's trip-point error referred to u (40 fixed-seed samples at ss_hot and ss_cold) |
+| `bridge_nov` | deck | state_logic, nov_buf, hbridge and the receiver through every state change with the receiver current preset to +28, 0 and -28 mA; dead time between the power gates' threshold crossings, shoot-through from the model's channel currents, peak off-switch Vds |
+| `bridge_ron` | deck | TEN forcing +1 and then -1 with 28 mA through the path |
+| `loop_dc` | command | the whole circuit: trim at 27 C and 1.2 V, then -1/2, 0 and +1/2 of full scale at the corner |
+| `power` | command | the whole circuit at tt without the receiver, worst of -1/2, 0 and +1/2 |
+
+Every loop transient starts from a supply ramp, so it also shows start-up: the guard holds the loop
+until CLK runs and releases it from zero on the second CLK edge. Digital inputs come through 200 ohm
+with 1 ns edges and VREF through 20 ohm.
+
+The trim takes two runs at code 64 (+1/2 and -1/2 of full scale, at 27 C and 1.2 V). Because the gain
+is proportional to RF, which is linear in the code, the code follows from the measured gain. At tt the
++1/2 point of the DC runs is taken at the trim conditions and checks the trim (`trim_check_err_pct`).
+Each averaged output is the mean over 14 windows of 24 clocks, each corrected by CI1/CS1 times the
+change of y1 across it. The correction removes the first integrator's charge, and the mean over
+neighbouring windows cancels the smaller charge held on the RF arrays' own capacitance (see
+`measure/average.py` and its tests). loop_dc also prints the summing nodes' common mode at each input
+and rf_array's resistance at codes 0, 5, 54, 119 and 127 at 27 C and 85 C.
+
+A loop transient costs about CPU_PER_CLOCK s of CPU time a clock on this machine (PSP at about 10 us
+a device for each Newton iteration), so one loop run of 48 clocks takes about RUN_MINUTES minutes, and
+loop_dc runs five of them a corner (two, then three in parallel). This is far above the plan's three
+minutes for 250 clocks, so the runs are kept short and the averages rely on the charge correction.
+
+The planted fault `tests/faults/nov_cross_coupling_lost.patch` removes the cross-coupling of one
+half-bridge's driver, and `bridge_nov` must then miss its dead-time row.
 
 ## Status
 

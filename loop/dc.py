@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 from loop.run import FULL_SCALE, PERIOD, ROOT, Run, codes_for, edge_time, simulate
-from measure.average import MeasureError, sliding_corrected, window_average
+from measure import MeasureError
+from measure.average import sliding_corrected, window_average
 from measure.trim import gain, tracking_error, trim_code
 
 SETTLE = 10

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from loop.run import Run, edge_time, simulate
-from measure.average import MeasureError, charge_corrected, value_at, window_average
+from measure import MeasureError
+from measure.average import charge_corrected, value_at, window_average
 
 HALF = 200
 TAIL = 100

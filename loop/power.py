@@ -5,7 +5,8 @@ import sys
 from pathlib import Path
 
 from loop.run import Run, codes_for, edge_time, simulate
-from measure.average import MeasureError, window_average
+from measure import MeasureError
+from measure.average import window_average
 
 SETTLE = 10
 WINDOW = 38

@@ -7,7 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from measure.average import MeasureError, read_columns
+from measure import MeasureError
+from measure.average import read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 156.25e-9
@@ -126,7 +127,7 @@ def deck(run, header, netlist, method):
 def _ngspice(run, folder, header, netlist, method):
     path = folder / f"{run.name}.sp"
     path.write_text(deck(run, header, netlist, method))
-    log = folder / f"{run.name}.{method}.log"
+    log = folder / f"{run.name}.{method.split()[0]}.log"
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -140,9 +141,9 @@ def _simulate(run, folder, header, netlist):
     started = clock.time()
     print(f"  {run.name}: {len(run.codes)} clocks, code {run.trim}, {run.supply:g} V", flush=True)
     # trapezoidal integration is about 30% faster here; Gear repeats a run that it cannot finish
-    if not _ngspice(run, folder, header, netlist, "trap"):
+    if not _ngspice(run, folder, header, netlist, "trap abstol=1e-10 vntol=1e-5"):
         print(f"  {run.name}: trapezoidal run stopped, repeating with Gear", flush=True)
-        if not _ngspice(run, folder, header, netlist, "gear"):
+        if not _ngspice(run, folder, header, netlist, "gear abstol=1e-10 vntol=1e-5"):
             raise MeasureError(f"ngspice failed on {folder / run.name}.sp with both methods; see its logs")
     time, columns = read_columns(folder / f"{run.name}.dat", len(PROBES))
     if time[-1] < edge_time(len(run.codes)):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from loop.run import FULL_SCALE, PERIOD, ROOT, Run, edge_time, simulate, stream
-from measure.average import MeasureError
+from measure import MeasureError
 
 CLOCKS = 180
 SINE_CLOCKS = 320

@@ -2,9 +2,8 @@
 
 import numpy as np
 
+from measure import MeasureError
 
-class MeasureError(Exception):
-    pass
 
 
 def read_columns(path, count):

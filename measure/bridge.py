@@ -6,14 +6,13 @@ import sys
 
 import numpy as np
 
+from measure import MeasureError
+
 NOV_COLUMNS = ["time", "v(hpon)", "v(hnon)", "v(gpp)", "v(gnp)", "v(gpn)", "v(gnn)",
                "v(hp)", "v(hn)", "v(pvdd)", "idpp", "idnp", "idpn", "idnn"]
 VTH_COLUMNS = ["vthn", "vthp"]
 RON_COLUMNS = ["time", "v(hp)", "v(hn)", "v(pvdd)", "iload"]
 
-
-class MeasureError(Exception):
-    pass
 
 
 def read_table(path, columns, min_rows=2):

@@ -6,9 +6,8 @@ import sys
 
 import numpy as np
 
+from measure import MeasureError
 
-class MeasureError(Exception):
-    pass
 
 
 def read_wrdata(path):

@@ -6,18 +6,12 @@ import sys
 
 import numpy as np
 
+from measure import MeasureError, load_rows
 
-class MeasureError(Exception):
-    pass
 
 
 def load(path):
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if data.shape[0] < 3 or data.shape[1] < 4:
-        raise MeasureError(f"{path}: expected wrdata columns of frequency, dB and degrees, got shape {data.shape}")
+    data = load_rows(path, 3, 4, "wrdata columns of frequency, dB and degrees")
     return data[:, 0], data[:, 1], data[:, 3]
 
 

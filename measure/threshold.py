@@ -6,18 +6,12 @@ import sys
 
 import numpy as np
 
+from measure import MeasureError, load_rows
 
-class MeasureError(Exception):
-    pass
 
 
 def load(path):
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if data.shape[0] < 3 or data.shape[1] < 8:
-        raise MeasureError(f"{path}: expected wrdata columns of strobe, u, QP and QN, got shape {data.shape}")
+    data = load_rows(path, 3, 8, "wrdata columns of strobe, u, QP and QN")
     time = data[:, 0]
     if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
         raise MeasureError(f"{path}: time does not increase")

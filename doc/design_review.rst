@@ -37,8 +37,9 @@ marked *open* names the part of the work that will cover it and stands in ``sign
        to 0.5 V.
      - The loop coefficients were chosen on a behavioural model for stable operation at 90% density
        with these levels (a1 = 1, a2 = 2, Vq = 50 mV, CS1/CI1 = 1/8, CS2/CI2 = 1/4).
-     - ``make fullscale`` on transistors at tt (recorded in the design notes); ss_hot and the model
-       are *open* (corners and model work).
+     - ``make fullscale`` on transistors at tt: stable, y1 peaks at 478 mV and y2 at 482 mV, and the
+       output settles to +-905 mV (design note on the full-scale stream); ss_hot and the model are
+       *open*.
    * - DR4
      - medium
      - The input DAC's common-mode charge follows the code, and untrimmed or over-driven cancel

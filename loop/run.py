@@ -112,7 +112,7 @@ def deck(run, header, netlist, method):
         lines += ["", "* receiver", "RRECEIVER hp receiver_mid 32", "LRECEIVER receiver_mid hn 1m", "RLOSS receiver_mid hn 200k"]
     lines += [
         "",
-        f".options method={method}",
+        f".options {method}",
         f".tran 0.5n {stop:.6e} 0 5n",
         ".control",
         f"save {' '.join(PROBES)}",
@@ -124,10 +124,10 @@ def deck(run, header, netlist, method):
     return "\n".join(lines) + "\n"
 
 
-def _ngspice(run, folder, header, netlist, method):
+def _ngspice(run, folder, header, netlist, method, attempt):
     path = folder / f"{run.name}.sp"
     path.write_text(deck(run, header, netlist, method))
-    log = folder / f"{run.name}.{method.split()[0]}.log"
+    log = folder / f"{run.name}.{attempt}.log"
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -137,14 +137,19 @@ def _ngspice(run, folder, header, netlist, method):
     return process.returncode == 0 and "simulation(s) aborted" not in text and "timestep too small" not in text.lower()
 
 
+# integration settings tried in turn; each run that stops is repeated with the next
+METHODS = ["method=gear", "method=trap", "method=gear reltol=1e-4 gmin=1e-10"]
+
+
 def _simulate(run, folder, header, netlist):
     started = clock.time()
     print(f"  {run.name}: {len(run.codes)} clocks, code {run.trim}, {run.supply:g} V", flush=True)
-    # trapezoidal integration is about 30% faster here; Gear repeats a run that it cannot finish
-    if not _ngspice(run, folder, header, netlist, "trap abstol=1e-10 vntol=1e-5"):
-        print(f"  {run.name}: trapezoidal run stopped, repeating with Gear", flush=True)
-        if not _ngspice(run, folder, header, netlist, "gear abstol=1e-10 vntol=1e-5"):
-            raise MeasureError(f"ngspice failed on {folder / run.name}.sp with both methods; see its logs")
+    for attempt, method in enumerate(METHODS):
+        if _ngspice(run, folder, header, netlist, method, attempt):
+            break
+        print(f"  {run.name}: stopped with {method}", flush=True)
+    else:
+        raise MeasureError(f"ngspice failed on {folder / run.name}.sp with every method; see its logs")
     time, columns = read_columns(folder / f"{run.name}.dat", len(PROBES))
     if time[-1] < edge_time(len(run.codes)):
         raise MeasureError(f"{run.name} ended at {time[-1]:g} s, before its last clock")

@@ -1,0 +1,28 @@
+Full-scale stream at tt
+=======================
+
+``make fullscale`` holds the stream at +1 for 200 clocks and then at -1 for 200 clocks, on the whole
+circuit (schematic) at tt with the trim code at 54. It was run once, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - peak differential y1 after the first 20 clocks
+     - 478 mV
+   * - peak differential y2 after the first 20 clocks
+     - 482 mV
+   * - charge-corrected output, last 100 clocks of +1
+     - +905.2 mV
+   * - charge-corrected output, last 100 clocks of -1
+     - -905.2 mV
+   * - CPU time a clock
+     - 10.8 s
+
+The loop stayed stable through the step from +1 to -1 and settled to full scale on both sides. The
+output is 0.58% above 0.9 V because code 54 is two codes above the trim at tt (code 52). The peaks of
+y1 and y2 lie above the 0.3 V of normal operation (the behavioural study gave 0.45 V and 1.1 V for this
+step), and both integrators recovered. Whether int2's output limited during the step was not examined.
+The run used Gear integration without the pin capacitance that the loop benches later gained. The same run at
+ss_hot and on the model is open.

@@ -28,7 +28,38 @@ amplifier with digital input" (section III.1, the analog sigma-delta modulator).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor level, with junction areas and estimated
+wire loads) in the `.ci/run` of 2026-12-21 on commit TESTED_COMMIT, at the four locked corners. No
+layout is drawn yet, so no figure comes from an extracted netlist, and no figure comes from the model,
+which is not built yet.
+
+| Row | Limit | Worst | Where | Status |
+|:--|:--|:--|:--|:--|
+| track_typ: DC tracking after trim at tt | at most 1% of full scale | 0.060% | tt | met |
+| track: DC tracking after trim, every corner | at most 1% of full scale | TRACK_WORST | TRACK_WHERE | TRACK_STATUS |
+| ota1_gain | at least 50 dB | 58.2 dB | ss_hot | met on the schematic; extraction open |
+| ota1_ugb, with the integrator load | at least 60 MHz | 98.3 MHz | ss_hot | met on the schematic; extraction open |
+| ota1_pm, with the integrator load | at least 55 degrees | 79.5 degrees | ff_cold | met on the schematic; extraction open |
+| ota1_cm_pm | at least 45 degrees | 60.8 degrees | ss_cold | met |
+| ota2_pm, worse of both phases | at least 55 degrees | 91.3 degrees | ff_cold | met |
+| ota2_cm_pm | at least 45 degrees | 92.3 degrees | ff_cold | met |
+| cmp_offset, 40 samples | at most 15 mV | 5 mV | ss_cold, sample 40 | met |
+| nov_dead | at least 1 ns | 1.42 ns | ff_cold | met |
+| nov_shoot | at most 100 uA | 3.3 uA | ff_cold | met |
+| bridge_r | at most 2 ohm | 1.39 ohm | ss_hot | met |
+| power at tt | at most 1.6 mW | 0.72 mW | tt, -1/2 of full scale | met |
+| model_agree | at most 0.5% of full scale | none | | open: no model yet |
+| sndr at -6 dBFS, on the model | at least 70 dB | none | | open: no model yet |
+| dr (stretch), on the model | at least 80 dB | none | | open: no model yet |
+| qsum bench, reset test, route, setup and hold slack | 0 failures, 0 unknowns, 0 violations, no negative slack | none | | open: not built |
+
+Other figures of the same run: the trim lands on code 52 at tt and TRIM_CODES, the trim check at tt
+reads -0.06%, and the summing nodes sit at 341 to 352 mV at tt for every input. bridge_nov reads a peak
+off-switch Vds of 1.70 to 1.84 V, above the kit's 1.5 V, which is open. The full-scale stream at tt
+(run once, outside CI) is recorded in the design note on the full-scale stream, and the waveforms of
+`make sim` follow.
+
+![Whole circuit at tt on half a period of a -6 dBFS sine](doc/waves_tt.png)
 
 ## Using it
 
@@ -117,10 +148,14 @@ neighbouring windows cancels the smaller charge held on the RF arrays' own capac
 `measure/average.py` and its tests). loop_dc also prints the summing nodes' common mode at each input
 and rf_array's resistance at codes 0, 5, 54, 119 and 127 at 27 C and 85 C.
 
-A loop transient costs about CPU_PER_CLOCK s of CPU time a clock on this machine (PSP at about 10 us
-a device for each Newton iteration), so one loop run of 48 clocks takes about RUN_MINUTES minutes, and
-loop_dc runs five of them a corner (two, then three in parallel). This is far above the plan's three
-minutes for 250 clocks, so the runs are kept short and the averages rely on the charge correction.
+A loop transient costs about 6.6 s of CPU time a clock with trapezoidal integration and 10 s with Gear
+(one run of the +1/2 point at tt, 48 clocks after a 1.25 us supply ramp, timed alone on this machine).
+The kit's PSP model costs about 10 us a device for each Newton iteration, and the circuit holds about
+660 transistors and 165 resistors and capacitors. One loop run takes 5 to 8 minutes of CPU time, and loop_dc runs five of them a corner
+(two, then three in parallel). About four runs in ten stop under trapezoidal integration and are
+repeated with Gear, so in CI loop_dc reported up to 16.5 s a clock for its slowest run. This is far
+above the plan's three minutes for 250 clocks, so the runs are kept short and the averages rely on the
+charge correction.
 
 The planted fault `tests/faults/nov_cross_coupling_lost.patch` removes the cross-coupling of one
 half-bridge's driver, and `bridge_nov` must then miss its dead-time row.
@@ -128,5 +163,6 @@ half-bridge's driver, and `bridge_nov` must then miss its dead-time row.
 ## Status
 
 Every row of the specification that is not met, and every part that is not built yet, stands in
-`signoff/pending`, which CI prints. The design review and its coverage are in `doc/design_review.rst`,
-and the design failures met so far, with cause and fix, are in `doc/notes/`.
+`signoff/pending`, which CI prints. The design review table, with the test or run that covers each
+finding, is under `doc/`, and the design notes there hold each design failure met so far with its
+cause and fix.

@@ -29,14 +29,14 @@ amplifier with digital input" (section III.1, the analog sigma-delta modulator).
 ## Results
 
 Every figure below comes from the schematic (transistor level, with junction areas and estimated
-wire loads) in the `.ci/run` of 2026-12-21 on commit TESTED_COMMIT, at the four locked corners. No
+wire loads) in the `.ci/run` of 2026-12-21 on commit 71c1683, at the four locked corners. No
 layout is drawn yet, so no figure comes from an extracted netlist, and no figure comes from the model,
 which is not built yet.
 
 | Row | Limit | Worst | Where | Status |
 |:--|:--|:--|:--|:--|
-| track_typ: DC tracking after trim at tt | at most 1% of full scale | 0.060% | tt | met |
-| track: DC tracking after trim, every corner | at most 1% of full scale | TRACK_WORST | TRACK_WHERE | TRACK_STATUS |
+| track_typ: DC tracking after trim at tt | at most 1% of full scale | 0.033% | tt | met |
+| track: DC tracking after trim, every corner | at most 1% of full scale | 0.559% | ss_hot | met |
 | ota1_gain | at least 50 dB | 58.2 dB | ss_hot | met on the schematic; extraction open |
 | ota1_ugb, with the integrator load | at least 60 MHz | 98.3 MHz | ss_hot | met on the schematic; extraction open |
 | ota1_pm, with the integrator load | at least 55 degrees | 79.5 degrees | ff_cold | met on the schematic; extraction open |
@@ -53,8 +53,11 @@ which is not built yet.
 | dr (stretch), on the model | at least 80 dB | none | | open: no model yet |
 | qsum bench, reset test, route, setup and hold slack | 0 failures, 0 unknowns, 0 violations, no negative slack | none | | open: not built |
 
-Other figures of the same run: the trim lands on code 52 at tt and TRIM_CODES, the trim check at tt
-reads -0.06%, and the summing nodes sit at 341 to 352 mV at tt for every input. bridge_nov reads a peak
+Other figures of the same run: the trim lands on code 52 at tt, 4 at ss and 117 at ff, the trim check at tt
+reads -0.03%, and the summing nodes sit at 341 to 351 mV at tt and 301 to 330 mV at ss for every input.
+The tracking error at ss_hot (0.56%) is the rise of rppd from 27 C to 85 C after trim. It is 0.23% at
+ss_cold and 0.26% at ff_cold. In the same run the +1/2 points at tt and ff_cold stopped under Gear,
+and the ff_cold point finished only with Gear at reltol = 1e-4 (31 s of CPU time a clock). bridge_nov reads a peak
 off-switch Vds of 1.70 to 1.84 V, above the kit's 1.5 V, which is open. The full-scale stream at tt
 (run once, outside CI) is recorded in the design note on the full-scale stream, and the waveforms of
 `make sim` follow.
@@ -148,14 +151,15 @@ neighbouring windows cancels the smaller charge held on the RF arrays' own capac
 `measure/average.py` and its tests). loop_dc also prints the summing nodes' common mode at each input
 and rf_array's resistance at codes 0, 5, 54, 119 and 127 at 27 C and 85 C.
 
-A loop transient costs about 6.6 s of CPU time a clock with trapezoidal integration and 10 s with Gear
-(one run of the +1/2 point at tt, 48 clocks after a 1.25 us supply ramp, timed alone on this machine).
-The kit's PSP model costs about 10 us a device for each Newton iteration, and the circuit holds about
-660 transistors and 165 resistors and capacitors. One loop run takes 5 to 8 minutes of CPU time, and loop_dc runs five of them a corner
-(two, then three in parallel). About four runs in ten stop under trapezoidal integration and are
-repeated with Gear, so in CI loop_dc reported up to 16.5 s a clock for its slowest run. This is far
-above the plan's three minutes for 250 clocks, so the runs are kept short and the averages rely on the
-charge correction.
+A loop transient costs about 10 s of CPU time a clock with Gear integration and 7 s with trapezoidal
+integration (one run of the -1/2 trim point at ss_hot, 48 clocks after a 1.25 us supply ramp, timed alone
+on this machine). The kit's PSP model costs about 10 us a device for each Newton iteration, and the
+circuit holds about 660 transistors and 165 resistors and capacitors. One loop run takes 6 to 9 minutes
+of CPU time, and loop_dc runs five of them a corner (two, then three in parallel). Each run uses Gear
+with the default tolerances first. A run that stops with "timestep too small" is repeated with
+trapezoidal integration and then with Gear at reltol = 1e-4, and its log says so. This is far above the
+plan's three minutes for 250 clocks, so the runs are kept short and the averages rely on the charge
+correction.
 
 The planted fault `tests/faults/nov_cross_coupling_lost.patch` removes the cross-coupling of one
 half-bridge's driver, and `bridge_nov` must then miss its dead-time row.

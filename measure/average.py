@@ -2,19 +2,13 @@
 
 import numpy as np
 
-from measure import MeasureError
-
+from measure import MeasureError, load_rows
 
 
 def read_columns(path, count):
     """Read an ngspice wrdata file holding `count` vectors against time."""
-    try:
-        rows = np.loadtxt(path, ndmin=2)
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from None
-    if rows.shape[0] < 2 or rows.shape[1] != 2 * count:
+    rows = load_rows(path, 2, 2 * count, f"{2 * count} columns and at least two rows")
+    if rows.shape[1] != 2 * count:
         raise MeasureError(f"{path}: expected {2 * count} columns and at least two rows, got {rows.shape}")
     time = rows[:, 0]
     if np.any(np.diff(time) < 0) or not np.all(np.isfinite(rows)):

@@ -14,7 +14,6 @@ VTH_COLUMNS = ["vthn", "vthp"]
 RON_COLUMNS = ["time", "v(hp)", "v(hn)", "v(pvdd)", "iload"]
 
 
-
 def read_table(path, columns, min_rows=2):
     """Read a wrdata file written with wr_vecnames and wr_singlescale."""
     if not os.path.isfile(path):

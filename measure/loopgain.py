@@ -9,7 +9,6 @@ import numpy as np
 from measure import MeasureError
 
 
-
 def read_wrdata(path):
     """Return frequency and a dict of complex vectors from an ngspice wrdata file."""
     if not os.path.isfile(path):

@@ -9,7 +9,6 @@ import numpy as np
 from measure import MeasureError, load_rows
 
 
-
 def load(path):
     data = load_rows(path, 3, 4, "wrdata columns of frequency, dB and degrees")
     return data[:, 0], data[:, 1], data[:, 3]

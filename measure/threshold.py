@@ -9,7 +9,6 @@ import numpy as np
 from measure import MeasureError, load_rows
 
 
-
 def load(path):
     data = load_rows(path, 3, 8, "wrdata columns of strobe, u, QP and QN")
     time = data[:, 0]

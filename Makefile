@@ -1,36 +1,51 @@
 # demure-bridge
 
-PYTHON ?= python3
+VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff sim fullscale match checks
+# signoff runs the benches' scripts as python3, so the environment comes first on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: test unit signoff sim fullscale match checks method-check
 
 # unit tests of the measurement code, then every sign-off configuration
 test: unit signoff
 
-unit:
-	$(PYTHON) -m pytest -q tests
+# Python environment from requirements.txt
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
-signoff:
+unit: $(VENV)/ready
+	python3 -m pytest -q tests
+
+signoff: $(VENV)/ready
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit $$?; \
 	done
 
 # whole circuit at tt on a -6 dBFS sine, written to doc/waves_tt.png
-sim:
+sim: $(VENV)/ready
 	signoff sim signoff/demure_bridge.toml wave --corner tt
 
 # full-scale stream, +1 then -1, recorded outside CI
-fullscale:
+fullscale: $(VENV)/ready
 	signoff sim signoff/demure_bridge.toml fullscale --corner tt
 
 # ota1 offset and P/N mismatch on 40 fixed-seed samples at tt, outside CI
-match:
+match: $(VENV)/ready
 	signoff sim signoff/demure_bridge.toml int1_match --corner tt --samples 40
 
 # block checks at tt, outside CI
-checks:
+checks: $(VENV)/ready
 	for bench in clkgen_timing state_logic_check guard_check int2_step bridge_power; do \
 		signoff sim signoff/demure_bridge.toml $$bench --corner tt || exit $$?; \
+	done
+
+# loop runs under the chosen integration settings, perturbed, and against reltol = 1e-5, outside CI
+method-check: $(VENV)/ready
+	for corner in tt ss_hot ss_cold ff_cold; do \
+		signoff sim signoff/demure_bridge.toml method_check --corner $$corner || exit $$?; \
 	done

@@ -5,7 +5,7 @@ XBIAS ibias ib1 ib2 ib3 vcm vdd 0 bias
 XL2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=1u ng=1
 XL3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
-* ota1 with resistive feedback, inputs at 0.33 V, offset gain 1.82
+* ota1 with resistive feedback, inputs at 0.33 V
 XOTA sn sp outp outn ib1 vcm vdd 0 cmo cmo ota1
 XRFP outp sp 0 rppd w=2u l=640u b=20
 XRGP sp 0 0 rppd w=2u l=780u b=24
@@ -39,10 +39,14 @@ XCNB csn 0 cap_cmim w=18.26u l=18.26u
 
 .control
 op
-let ota1_offset_mv = 1000 * (v(outp) - v(outn)) / 1.82
+
+* refer the offset through the dividers' gain as simulated, since the kit draws a bent rppd
+* (b + 1) x l long: 1 + 21 x 640 / (25 x 780) = 1.69
+let offset_gain = 0.5 * (v(outp) / v(sp) + v(outn) / v(sn))
+let ota1_offset_mv = 1000 * (v(outp) - v(outn)) / offset_gain
 let rf_pn_pct = 100 * (i(vin) / i(vip) - 1)
 let cancel_pn_pct = 100 * (i(vicn) / i(vicp) - 1)
-print ota1_offset_mv rf_pn_pct cancel_pn_pct
+print offset_gain ota1_offset_mv rf_pn_pct cancel_pn_pct
 ac lin 1 1meg 1meg
 let cs1_pn_pct = 100 * (imag(i(vcp)) / imag(i(vcn)) - 1)
 print cs1_pn_pct

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who got only the
 requirements and the plan. A second reading of the plan and the specification raised the cases SR1 to
-SR4. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A case
+SR4, and a review of the first landed netlists, benches and measurement code raised RV1 to RV5. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A case
 marked *open* names the part of the work that will cover it and stands in ``signoff/pending``.
 
 .. list-table::
@@ -104,8 +104,8 @@ marked *open* names the part of the work that will cover it and stands in ``sign
        no room for it.
      - Measure ota1's offset on fixed-seed samples before layout and hold gain error plus the noise
        gain times the offset within 1%. ``int1_match`` (40 samples at tt, schematic) reads ota1's offset
-       from -2.6 to +2.0 mV (sigma 0.98 mV), and the summing nodes' loading gives a noise gain near 3,
-       so the worst sample moves the output by about 0.87% of full scale. Chopping or auto-zeroing ota1
+       from -2.8 to +2.1 mV (sigma 1.06 mV), and the summing nodes' loading gives a noise gain near 3,
+       so the worst sample moves the output by about 0.94% of full scale. Chopping or auto-zeroing ota1
        is the likely fix.
      - ``make match``; the fix and a mismatch run of loop_dc are *open*.
    * - SR3
@@ -122,3 +122,44 @@ marked *open* names the part of the work that will cover it and stands in ``sign
      - ``ota2_ac`` holds one copy of int2 in each phase, with its real load, and prints the smaller
        margin.
      - ``ota2_ac`` at every corner.
+   * - RV1
+     - high
+     - The power devices see 1.70 to 1.84 V of Vds and about as much Vgd in every dead time, above the
+       kit's 1.65 V rating, and the cancel network's NOR takes HP and HN, which swing a diode drop past
+       the rails, on its gates.
+     - *open*: drive the cancel network from nodes inside the rails and print every lv device's peak
+       Vds and Vgd with its time above 1.65 V.
+     - ``bridge_nov`` prints the peak off-switch Vds; the rest is *open* (overstress).
+   * - RV2
+     - high
+     - ota1's offset reaches the output about three times over (RF, CS1's switched resistance, the
+       cancel resistors and 2 x RF to VSS), and ``int1_match`` referred it through a divider gain of
+       1.82 where the bent rppd devices give 1.69.
+     - ``int1_match`` now refers the offset through the divider gain that it simulates (1.689 at tt).
+       The circuit fix is *open* (see SR2).
+     - ``make match``; the offset row at ss_hot is *open* (ota1-offset).
+   * - RV3
+     - high
+     - ``ota1_ac`` holds the summing nodes at VDD/4 and y1 at zero, but the loop runs them at 0.30 to
+       0.35 V with y1 swinging 0.15 to 0.24 V a side, where the feedforward pair leaves saturation.
+     - *open*: bias the bench at the loop's operating point with output offsets, and mend ota1 there.
+     - *open* (ota1 at the loop's operating point).
+   * - RV4
+     - medium
+     - The trim's charge correction assumed a loop gain of 1, but the runs at the reference code have
+       about 1.26 at ss and 0.85 at ff, so part of the removed term stayed in both trim points, and the
+       trim was checked at tt alone.
+     - The gain is solved from the first integrator's charge balance of the two trim runs,
+       G = (difference of plain averages) / (VREF x (D+ - D-) - (CI1/CS1) x (dy1+ - dy1-) / N), which
+       holds for any G and removes the output offset. A third run at the trim code, at 27 C and 1.2 V,
+       checks the trim at every corner.
+     - ``measure.trim.balance_gain`` and its tests (a three-level loop with RF x CS1 at 1.26, 1 and 0.85
+       of Ts, an offset, unequal changes of y1, a factor of 2 in VREF, a swapped sign and garbled
+       input); ``loop_dc`` prints ``trim_gain_ref`` and ``trim_check_err_pct`` at every corner.
+   * - RV5
+     - medium
+     - Every loop and bridge bench feeds the supplies ideally and ties VSS and PVSS to one node, so
+       nothing shows the loop rejecting supply noise.
+     - *open*: pin impedance on every supply with the grounds apart, a DC supply-rejection row and
+       PVDD ripple on the model.
+     - *open* (supply pins and the model).

@@ -6,32 +6,69 @@ import subprocess
 import sys
 from pathlib import Path
 
-from loop.run import FULL_SCALE, PERIOD, ROOT, Run, codes_for, edge_time, simulate
-from measure import MeasureError
-from measure.average import sliding_corrected, window_average
-from measure.trim import gain, tracking_error, trim_code
+import numpy as np
 
-SETTLE = 10
-WINDOW = 24
-STARTS = 14
+from loop.run import FULL_SCALE, PERIOD, Run, codes_for, edge_time, simulate
+from measure import MeasureError
+from measure.average import sliding_corrected, sliding_windows, window_average
+from measure.trim import balance_gain, tracking_error, trim_code
+
+SETTLE = 8
+WINDOW = 16
+STARTS = 8
 REFERENCE_CODE = 64
 INTEGRATOR_RATIO = 8.0
 LEVELS = [-0.5, 0.0, 0.5]
+TRIM_LEVEL = 0.5
 RF_CODES = [0, 5, 54, 119, 127]
 SAMPLE_BEFORE_EDGE = 2e-9
+
+
+def window_starts():
+    return [edge_time(SETTLE + index) - SAMPLE_BEFORE_EDGE for index in range(STARTS)]
+
+
+def output_and_state(run):
+    data = run.data
+    return data["time"], data["v(hp)"] - data["v(hn)"], data["v(x1.y1p)"] - data["v(x1.y1n)"]
 
 
 def averaged_output(run):
     """Charge-corrected output averaged over sliding windows, and the summing nodes' common mode."""
     data = run.data
-    time = data["time"]
-    starts = [edge_time(SETTLE + index) - SAMPLE_BEFORE_EDGE for index in range(STARTS)]
-    output = data["v(hp)"] - data["v(hn)"]
-    state = data["v(x1.y1p)"] - data["v(x1.y1n)"]
-    corrected, _ = sliding_corrected(time, output, state, starts, WINDOW, PERIOD, INTEGRATOR_RATIO)
+    starts = window_starts()
+    corrected, _ = sliding_corrected(*output_and_state(run), starts, WINDOW, PERIOD, INTEGRATOR_RATIO)
     stop = starts[-1] + WINDOW * PERIOD
-    common = window_average(time, (data["v(x1.xint1.sp)"] + data["v(x1.xint1.sn)"]) / 2, starts[0], stop)
+    common = window_average(data["time"], (data["v(x1.xint1.sp)"] + data["v(x1.xint1.sn)"]) / 2, starts[0], stop)
     return corrected, common
+
+
+def trim_window(run, level):
+    """Level, mean plain average and mean change of y1 over the sliding windows, for the gain solve."""
+    averages, changes = sliding_windows(*output_and_state(run), window_starts(), WINDOW, PERIOD)
+    return level, float(np.mean(averages)), float(np.mean(changes))
+
+
+def trim_runs(trim_supply, trim_temperature):
+    """The two runs at the reference code, at the trim conditions."""
+    clocks = SETTLE + STARTS + WINDOW
+    return [Run("trim_high", codes_for(TRIM_LEVEL, clocks), REFERENCE_CODE, trim_supply, trim_temperature),
+            Run("trim_low", codes_for(-TRIM_LEVEL, clocks), REFERENCE_CODE, trim_supply, trim_temperature)]
+
+
+def solve_trim(high, low, reference):
+    """Loop gain at the reference code and the trim code that brings it to 1."""
+    measured = balance_gain(trim_window(high, TRIM_LEVEL), trim_window(low, -TRIM_LEVEL), reference, INTEGRATOR_RATIO, WINDOW)
+    return measured, trim_code(measured, REFERENCE_CODE)
+
+
+def point_runs(code, supply, at_trim, trim_supply, trim_temperature):
+    """DC points at the corner, and the trim check where the corner is away from the trim conditions."""
+    clocks = SETTLE + STARTS + WINDOW
+    runs = [Run(f"dc_{index}", codes_for(level, clocks), code, supply) for index, level in enumerate(LEVELS)]
+    if not at_trim:
+        runs.append(Run("trim_check", codes_for(TRIM_LEVEL, clocks), code, trim_supply, trim_temperature))
+    return runs
 
 
 def rf_table(folder, header, netlist, temperature, supply):
@@ -55,31 +92,33 @@ def rf_table(folder, header, netlist, temperature, supply):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
     trim_supply = float(os.environ["SIGNOFF_TRIM_VDD"])
     trim_temperature = float(os.environ["SIGNOFF_TRIM_TEMP"])
+    reference = float(os.environ["SIGNOFF_VREF"])
     clocks = SETTLE + STARTS + WINDOW
 
+    # tabulate rf_array at the trim conditions and hot
     print(f"loop_dc at {os.environ.get('SIGNOFF_CORNER')}: rf_array table", flush=True)
-    for temperature, volts in ((trim_temperature, trim_supply), (85.0, supply)):
-        for code, kohm in rf_table(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temperature, volts).items():
-            print(f"rf_code{code}_{temperature:g}c_kohm = {kohm:.4f}")
+    for table_temperature, volts in ((trim_temperature, trim_supply), (85.0, supply)):
+        table = rf_table(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], table_temperature, volts)
+        for code, kohm in table.items():
+            print(f"rf_code{code}_{table_temperature:g}c_kohm = {kohm:.4f}")
 
+    # solve the loop gain at the reference code from the charge balance of two runs
     print("trim: two runs at the reference code", flush=True)
-    high, low = simulate([Run("trim_high", codes_for(0.5, clocks), REFERENCE_CODE, trim_supply, trim_temperature),
-                          Run("trim_low", codes_for(-0.5, clocks), REFERENCE_CODE, trim_supply, trim_temperature)], folder)
-    measured = gain(averaged_output(high)[0], averaged_output(low)[0], 0.5 * FULL_SCALE, -0.5 * FULL_SCALE)
-    code = trim_code(measured, REFERENCE_CODE)
+    high, low = simulate(trim_runs(trim_supply, trim_temperature), folder)
+    measured, code = solve_trim(high, low, reference)
     print(f"trim_gain_ref = {measured:.5f}")
     print(f"trim_code = {code}")
 
-    print("DC points at the corner, at the trim code", flush=True)
-    points = simulate([Run(f"dc_{index}", codes_for(level, clocks), code, supply) for index, level in enumerate(LEVELS)], folder)
-
-    # the +1/2 point checks the trim where the corner runs at the trim conditions
-    temperature = float(os.environ["SIGNOFF_TEMP"])
-    if supply == trim_supply and temperature == trim_temperature:
-        check = averaged_output(points[LEVELS.index(0.5)])[0]
-        print(f"trim_check_err_pct = {100 * (check - 0.5 * FULL_SCALE) / FULL_SCALE:.4f}")
+    # run the DC points, and the trim check where the corner is away from the trim conditions
+    at_trim = supply == trim_supply and temperature == trim_temperature
+    print("DC points at the corner, at the trim code" + ("" if at_trim else ", and the trim check"), flush=True)
+    done = simulate(point_runs(code, supply, at_trim, trim_supply, trim_temperature), folder)
+    points = done[:len(LEVELS)]
+    check = points[LEVELS.index(TRIM_LEVEL)] if at_trim else done[-1]
+    print(f"trim_check_err_pct = {100 * (averaged_output(check)[0] - TRIM_LEVEL * FULL_SCALE) / FULL_SCALE:.4f}")
 
     judged = []
     for level, run in zip(LEVELS, points):
@@ -88,10 +127,10 @@ def main():
         print(f"out_{tag}_mv = {1000 * output:.3f}")
         print(f"sum_cm_{tag}_mv = {1000 * common:.2f}")
         judged.append((level, level * FULL_SCALE, output))
-    error, worst = tracking_error(judged, FULL_SCALE)
+    error, _ = tracking_error(judged, FULL_SCALE)
     print(f"track_err_pct = {error:.4f}")
 
-    every = [high, low, *points]
+    every = [high, low, *done]
     print(f"cpu_s_per_clock = {max(run.cpu_seconds for run in every) / clocks:.3f}")
     return 0
 

@@ -8,8 +8,8 @@ from loop.run import Run, codes_for, edge_time, simulate
 from measure import MeasureError
 from measure.average import window_average
 
-SETTLE = 10
-WINDOW = 38
+SETTLE = 8
+WINDOW = 24
 TYPICAL_CODE = 54
 LEVELS = {"minus_half": -0.5, "zero": 0.0, "plus_half": 0.5}
 
@@ -22,12 +22,17 @@ def supply_power(run, supply):
     return window_average(data["time"], drawn, start, stop)
 
 
+def power_runs(supply):
+    """One run a level at the typical trim code, with the receiver removed."""
+    return [Run(f"power_{tag}", codes_for(level, SETTLE + WINDOW), TYPICAL_CODE, supply, receiver=False)
+            for tag, level in LEVELS.items()]
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
     print(f"power at {os.environ.get('SIGNOFF_CORNER')}: three inputs, receiver removed", flush=True)
-    runs = [Run(f"power_{tag}", codes_for(level, SETTLE + WINDOW), TYPICAL_CODE, supply, receiver=False)
-            for tag, level in LEVELS.items()]
+    runs = power_runs(supply)
     watts = {}
     for tag, run in zip(LEVELS, simulate(runs, folder)):
         watts[tag] = supply_power(run, supply)

@@ -124,37 +124,35 @@ def deck(run, header, netlist, method):
     return "\n".join(lines) + "\n"
 
 
-def _ngspice(run, folder, header, netlist, method, attempt):
+# one integration method and one set of tolerances for every loop run; a run that stops fails its
+# bench (design note on loop transients stopping)
+METHOD = "method=gear reltol=1e-4"
+
+
+def _ngspice(run, folder, header, netlist, method):
     path = folder / f"{run.name}.sp"
     path.write_text(deck(run, header, netlist, method))
-    log = folder / f"{run.name}.{attempt}.log"
+    log = folder / f"{run.name}.log"
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     run.cpu_seconds += usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    return process.returncode == 0 and "simulation(s) aborted" not in text and "timestep too small" not in text.lower()
+    if process.returncode != 0 or "simulation(s) aborted" in text or "timestep too small" in text.lower():
+        raise MeasureError(f"ngspice stopped on {path}; see {log}")
 
 
-# integration settings tried in turn; each run that stops is repeated with the next
-METHODS = ["method=gear", "method=trap", "method=gear reltol=1e-4 gmin=1e-10"]
-
-
-def _simulate(run, folder, header, netlist):
+def simulate_one(run, folder, header, netlist, method=METHOD):
+    """Run one loop transient and read its probes; a run that stops raises MeasureError."""
     started = clock.time()
     print(f"  {run.name}: {len(run.codes)} clocks, code {run.trim}, {run.supply:g} V", flush=True)
-    for attempt, method in enumerate(METHODS):
-        if _ngspice(run, folder, header, netlist, method, attempt):
-            break
-        print(f"  {run.name}: stopped with {method}", flush=True)
-    else:
-        raise MeasureError(f"ngspice failed on {folder / run.name}.sp with every method; see its logs")
+    _ngspice(run, folder, header, netlist, method)
     time, columns = read_columns(folder / f"{run.name}.dat", len(PROBES))
     if time[-1] < edge_time(len(run.codes)):
         raise MeasureError(f"{run.name} ended at {time[-1]:g} s, before its last clock")
     run.data = dict(zip(PROBES, columns), time=time)
-    print(f"  {run.name}: done in {clock.time() - started:.0f} s", flush=True)
+    print(f"  {run.name}: done in {clock.time() - started:.0f} s, {run.cpu_seconds:.0f} s of CPU", flush=True)
     return run
 
 
@@ -165,4 +163,4 @@ def simulate(runs, folder, workers=4):
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda run: _simulate(run, folder, header, netlist), runs))
+        return list(pool.map(lambda run: simulate_one(run, folder, header, netlist), runs))

@@ -46,17 +46,24 @@ def charge_corrected(average, state_start, state_stop, clocks, integrator_ratio)
     return average + integrator_ratio * (state_stop - state_start) / clocks
 
 
+def sliding_windows(time, output, state, starts, clocks, period):
+    """Plain output averages and state changes over windows of `clocks` periods from each start."""
+    if not len(starts):
+        raise MeasureError("no window start given")
+    averages, changes = [], []
+    for start in starts:
+        stop = start + clocks * period
+        averages.append(window_average(time, output, start, stop))
+        changes.append(value_at(time, state, stop) - value_at(time, state, start))
+    return np.array(averages), np.array(changes)
+
+
 def sliding_corrected(time, output, state, starts, clocks, period, integrator_ratio):
     """Mean and spread of charge-corrected averages over windows of `clocks` periods from each start.
 
     Charge held outside the first integrator (the RF lines' own capacitance) makes single windows err
     by a bounded amount that depends on where they end; the mean over neighbouring starts cancels it.
     """
-    if not len(starts):
-        raise MeasureError("no window start given")
-    values = []
-    for start in starts:
-        stop = start + clocks * period
-        plain = window_average(time, output, start, stop)
-        values.append(charge_corrected(plain, value_at(time, state, start), value_at(time, state, stop), clocks, integrator_ratio))
+    averages, changes = sliding_windows(time, output, state, starts, clocks, period)
+    values = [charge_corrected(average, 0.0, change, clocks, integrator_ratio) for average, change in zip(averages, changes)]
     return float(np.mean(values)), float(np.max(values) - np.min(values))

@@ -1,5 +1,7 @@
 """Trim code and tracking error arithmetic."""
 
+import math
+
 from measure.average import MeasureError
 
 CODES = 127
@@ -12,11 +14,25 @@ def rf_ratio(code):
     return BASE + SPAN * code / CODES
 
 
-def gain(output_high, output_low, input_high, input_low):
-    """Slope of averaged output against input between two DC points."""
-    if input_high == input_low:
-        raise MeasureError("the two inputs are equal, so they give no gain")
-    return (output_high - output_low) / (input_high - input_low)
+def balance_gain(high, low, reference, integrator_ratio, clocks):
+    """Loop gain RF x CS1 / Ts from the first integrator's charge balance in two runs.
+
+    high and low are (level, plain average, change of y1) of one window of `clocks` clocks each.
+    Over the window the average is G x (VREF x D - (CI1/CS1) x dy1 / N) whatever G is, so the
+    difference of the two runs gives G with the output offset removed.
+    """
+    values = [*high, *low, reference, integrator_ratio, clocks]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasureError(f"the trim runs gave a value that is not a finite number: {values}")
+    if clocks <= 0 or reference <= 0 or integrator_ratio <= 0:
+        raise MeasureError("the window, the reference and the capacitor ratio must be positive")
+    if high[0] <= low[0]:
+        raise MeasureError(f"the high run's level {high[0]:g} is not above the low run's {low[0]:g}")
+
+    def charge(level, change):
+        return reference * level - integrator_ratio * change / clocks
+
+    return (high[1] - low[1]) / (charge(high[0], high[2]) - charge(low[0], low[2]))
 
 
 def trim_code(measured_gain, code, target=1.0):

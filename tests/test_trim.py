@@ -1,7 +1,7 @@
 import pytest
 
 from measure.average import MeasureError
-from measure.trim import gain, rf_ratio, tracking_error, trim_code
+from measure.trim import balance_gain, rf_ratio, tracking_error, trim_code
 
 
 def test_rf_ratio_ends():
@@ -9,11 +9,58 @@ def test_rf_ratio_ends():
     assert rf_ratio(127) == pytest.approx(1.22)
 
 
-def test_gain_and_its_sign():
-    assert gain(0.44, -0.46, 0.45, -0.45) == pytest.approx(1.0)
-    assert gain(-0.44, 0.46, 0.45, -0.45) == pytest.approx(-1.0)
+def loop_window(gain, level, offset, clocks, start_state, reference=0.9, ratio=8.0):
+    """Plain average and change of y1 over a window of a first-order three-level loop.
+
+    Each clock CI1 takes CS1 x (VREF x D + offset) in and CS1 x output / G out, with G = RF x CS1 / Ts.
+    """
+    state, total, error = start_state, 0.0, 0.0
+    for _ in range(clocks):
+        error += level
+        code = 1 if error >= 0.5 else (-1 if error <= -0.5 else 0)
+        error -= code
+        output = 0.9 * (1 if state > 0.02 else (-1 if state < -0.02 else 0))
+        total += output
+        state += (reference * code + offset - output / gain) / ratio
+    return total / clocks, state - start_state
+
+
+@pytest.mark.parametrize("loop_gain", [1.26, 1.0, 0.85])
+def test_balance_gain_recovers_loop_gain(loop_gain):
+    # RF x CS1 above, at and below Ts, with an offset and unequal changes of y1
+    high = (0.5, *loop_window(loop_gain, 0.5, 0.004, 16, 0.13))
+    low = (-0.5, *loop_window(loop_gain, -0.5, 0.004, 16, -0.07))
+    assert high[2] != pytest.approx(low[2], abs=1e-3)
+    assert balance_gain(high, low, 0.9, 8.0, 16) == pytest.approx(loop_gain, rel=1e-9)
+
+    # the correction of a loop gain of 1 misses it by a percent or more
+    def corrected(run):
+        return run[1] + 8.0 * run[2] / 16
+    naive = (corrected(high) - corrected(low)) / 0.9
+    if loop_gain != 1.0:
+        assert abs(naive - loop_gain) > 0.01
+
+
+def test_balance_gain_catches_scale_and_sign():
+    high = (0.5, *loop_window(1.2, 0.5, 0.0, 16, 0.1))
+    low = (-0.5, *loop_window(1.2, -0.5, 0.0, 16, -0.1))
+    assert balance_gain(high, low, 0.9, 8.0, 16) == pytest.approx(1.2, rel=1e-9)
+    assert balance_gain(high, low, 1.8, 8.0, 16) < 0.7
+    swapped = (high[0], high[1], -high[2])
+    assert abs(balance_gain(swapped, low, 0.9, 8.0, 16) - 1.2) > 0.02
+
+
+def test_balance_gain_rejects_bad_input():
+    good = (0.5, 0.45, 0.01)
+    low = (-0.5, -0.45, -0.01)
     with pytest.raises(MeasureError):
-        gain(0.4, 0.4, 0.45, 0.45)
+        balance_gain(low, good, 0.9, 8.0, 16)
+    with pytest.raises(MeasureError):
+        balance_gain((0.5, float("nan"), 0.01), low, 0.9, 8.0, 16)
+    with pytest.raises(MeasureError):
+        balance_gain(good, (-0.5, "x", 0.0), 0.9, 8.0, 16)
+    with pytest.raises(MeasureError):
+        balance_gain(good, low, 0.9, 8.0, 0)
 
 
 def test_trim_code_known_answers():

@@ -2,17 +2,77 @@ Loop transients stopping with "timestep too small"
 ==================================================
 
 About one loop transient in five stopped with "timestep too small", each time at a different node and
-moment (the guard's release, an input pin, the bias pin). The trouble nodes were input pins that carried
-only gate capacitance behind the bench's 200 ohm, and Gear integration with the default Newton
-tolerances.
+moment (the guard's release, an input pin, the bias pin). The first cure, 1 pF of pad and ESD
+capacitance on each input pin, made the stops rarer but did not end them. The runs then fell back to
+trapezoidal integration and to Gear at reltol = 1e-4 when Gear at the default tolerances stopped.
+In the CI run on commit 71089c2, 3 of 23 loop runs stopped under Gear at the default tolerances, each
+inside a clock or data edge (timestep 6.25e-21 s, trouble on ibias, vref or q1).
 
-Fix: each input pin in the loop benches carries 1 pF of pad and ESD capacitance, as a real pin does.
-Easing the Newton tolerances (abstol = 0.1 nA, vntol = 10 uV) made it worse: the -1/2 trim run at the
-slow process then stopped under both methods. The runs now use Gear with the default tolerances, which
-finished every run that had stopped before. A run that still stops is repeated with trapezoidal
-integration (about 30% faster, and within 0.1 mV of Gear on the averaged output of a reference run)
-and then with Gear at reltol = 1e-4.
+The fallback misreads. On a whole-loop run with ff transistors and wcs passives at code 64,
+trapezoidal integration read the averaged output as +0.394 V where Gear read +0.567 V. The stop is
+also fragile, so a run that happens to finish proves little: 0.1 fF more on one block's nodes removed
+or moved it, and cshunt = 1e-16, tighter abstol and vntol, a 1 ns step limit and a softer bias source
+each still stopped some runs. At the stop the step had grown to about 0.23 ns and then fell at once to
+6.25e-21 s, with no comparator near a decision. That is a Newton failure that no smaller step cures.
+Gear at reltol = 1e-4 finished all 8 decks that had stopped, at about 1.8 times the CPU time.
 
-In the CI run on commit 71c1683 the +1/2 DC runs at tt and at ff_cold still stopped under Gear. The tt
-run finished with trapezoidal integration, and the ff_cold run only with Gear at reltol = 1e-4, at
-31 s of CPU time a clock. The cause of these stops has not been found, so the cascade of methods stays.
+Fix: every loop run uses Gear at reltol = 1e-4 (``loop.run.METHOD``) and nothing else. A run that stops
+fails its bench and is never repeated under another method. To win back the CPU time, the runs are
+shorter (8 clocks of settling and 8 windows of 16 clocks, 32 clocks in all, instead of 48), and the
+power runs take 32 clocks instead of 48.
+
+Check
+-----
+
+``make method-check`` (bench ``method_check``) runs, at each corner, every loop deck that CI runs
+(``loop_dc``'s trim, DC and trim-check runs, and at tt the three ``power`` runs), a copy of each with
+0.1 fF to ground on every node of one block (the block changes from deck to deck, so that the four
+corners perturb all 13 leaf blocks), and at tt and ss_hot the +1/2 and -1/2 DC runs again with Gear at
+reltol = 1e-5.
+
+The check ran once on this machine, four corners at a time (``make method-check`` on the branch that
+brought these settings in; the CPU times were taken under that load). All 56 runs finished, none
+stopped:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runs
+     - Trim code
+     - Largest change, perturbed against CI's deck
+     - Change at reltol = 1e-5 (+1/2 and -1/2)
+     - CPU time a run
+   * - tt
+     - 18
+     - 52
+     - below 1 uV
+     - 1 uV (0.0001% of full scale)
+     - 270 to 423 s; 726 to 748 s at 1e-5
+   * - ss_hot
+     - 14
+     - 4
+     - below 1 uV
+     - 4 uV (0.0005% of full scale)
+     - 263 to 431 s; 737 to 745 s at 1e-5
+   * - ss_cold
+     - 12
+     - 4
+     - below 1 uV
+     - not run
+     - 322 to 410 s
+   * - ff_cold
+     - 12
+     - 117
+     - below 1 uV
+     - not run
+     - 315 to 410 s
+
+The perturbed runs took other time steps (8 to 20 points apart of about 18,400 in the two pairs
+compared, and up to 15 mV apart on the bridge outputs at the edges), but every averaged output and every power figure agreed with its
+deck to the third decimal of a millivolt or a milliwatt. Gear at reltol = 1e-5 costs about 2.2 times
+the CPU time of 1e-4 and moved the half-scale outputs by 4 uV at most.
+
+This shows that the chosen settings ran every deck of CI, and those decks perturbed, without a stop.
+It does not show why Gear at the default reltol fails at the clock edges. That cause has not been
+found.

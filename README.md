@@ -66,10 +66,12 @@ off-switch Vds of 1.70 to 1.84 V, above the kit's 1.5 V, which is open. The full
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3 with the packages in
-`requirements.txt`, and `signoff`, the project's sign-off tool, which judges every figure against the
-locked limits in `signoff/demure_bridge.limits.toml`. Only a run whose last line reads SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3 with its `venv` module, and
+`signoff`, the project's sign-off tool, which judges every figure against the locked limits in
+`signoff/demure_bridge.limits.toml` and `signoff/int1_core.limits.toml`. Only a run whose last line
+reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`. Every make target first makes the Python environment under `build/venv` from
+`requirements.txt`, so a fresh clone needs no other set-up.
 
 | Command | What it does |
 |:--|:--|
@@ -78,8 +80,9 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 | `make fullscale` | the full-scale stream (+1 for 200 clocks, then -1) at tt, outside CI |
 | `make checks` | block checks at tt: clock phases, state logic, guard, int2 step, bridge drive power |
 | `make match` | ota1's offset and the P/N mismatch of RF, the cancel resistors and CS1 on 40 fixed-seed samples at tt, outside CI |
+| `make method-check` | every loop run of CI at each corner, the same runs with 0.1 fF on every node of one block, and the half-scale runs at tt and ss_hot at reltol = 1e-5, outside CI |
 
-`.ci/run` installs the Python packages in a virtual environment under `build/` and runs `make test`.
+`.ci/run` installs the system packages it needs and runs `make test`.
 One bench at one corner runs with `signoff sim signoff/demure_bridge.toml BENCH --corner tt`.
 
 ## Interface
@@ -142,24 +145,23 @@ Every loop transient starts from a supply ramp, so it also shows start-up: the g
 until CLK runs and releases it from zero on the second CLK edge. Digital inputs come through 200 ohm
 with 1 ns edges and VREF through 20 ohm.
 
-The trim takes two runs at code 64 (+1/2 and -1/2 of full scale, at 27 C and 1.2 V). Because the gain
-is proportional to RF, which is linear in the code, the code follows from the measured gain. At tt the
-+1/2 point of the DC runs is taken at the trim conditions and checks the trim (`trim_check_err_pct`).
-Each averaged output is the mean over 14 windows of 24 clocks, each corrected by CI1/CS1 times the
-change of y1 across it. The correction removes the first integrator's charge, and the mean over
+The trim takes two runs at code 64 (+1/2 and -1/2 of full scale, at 27 C and 1.2 V). The loop gain
+RF x CS1 / Ts is solved from the first integrator's charge balance over the two runs: each plain
+average is G x (VREF x D - (CI1/CS1) x dy1 / N), so the difference of the two removes the output offset
+and holds for any gain. Because the gain is proportional to RF, which is linear in the code, the code
+follows. A third run at the trim code, at +1/2 of full scale and the trim conditions, checks the trim
+at every corner (`trim_check_err_pct`); at tt the +1/2 DC point is that run. Each averaged output is
+the mean over 8 windows of 16 clocks, each corrected by CI1/CS1 times the change of y1 across it,
+after 8 clocks of settling. The correction removes the first integrator's charge, and the mean over
 neighbouring windows cancels the smaller charge held on the RF arrays' own capacitance (see
 `measure/average.py` and its tests). loop_dc also prints the summing nodes' common mode at each input
 and rf_array's resistance at codes 0, 5, 54, 119 and 127 at 27 C and 85 C.
 
-A loop transient costs about 10 s of CPU time a clock with Gear integration and 7 s with trapezoidal
-integration (one run of the -1/2 trim point at ss_hot, 48 clocks after a 1.25 us supply ramp, timed alone
-on this machine). The kit's PSP model costs about 10 us a device for each Newton iteration, and the
-circuit holds about 660 transistors and 165 resistors and capacitors. One loop run takes 6 to 9 minutes
-of CPU time, and loop_dc runs five of them a corner (two, then three in parallel). Each run uses Gear
-with the default tolerances first. A run that stops with "timestep too small" is repeated with
-trapezoidal integration and then with Gear at reltol = 1e-4, and its log says so. This is far above the
-plan's three minutes for 250 clocks, so the runs are kept short and the averages rely on the charge
-correction.
+Every loop run uses Gear integration at reltol = 1e-4 and no other method. A run that stops with
+"timestep too small" fails its bench and is not repeated. `make method-check` shows these settings on
+every loop deck of CI at each corner, on the same decks with 0.1 fF on every node of one block, and
+against Gear at reltol = 1e-5 (design note on loop transients stopping). A loop run of 32 clocks
+after the 1.25 us supply ramp costs CPU_PER_RUN.
 
 The planted fault `tests/faults/nov_cross_coupling_lost.patch` removes the cross-coupling of one
 half-bridge's driver, and `bridge_nov` must then miss its dead-time row.

@@ -29,14 +29,16 @@ amplifier with digital input" (section III.1, the analog sigma-delta modulator).
 ## Results
 
 Every figure below comes from the schematic (transistor level, with junction areas and estimated
-wire loads) in the `.ci/run` of 2026-12-21 on commit 71c1683, at the four locked corners. No
-layout is drawn yet, so no figure comes from an extracted netlist, and no figure comes from the model,
-which is not built yet.
+wire loads) in the `.ci/run` of 2026-12-22 on a clean clone of commit dc44380, at the four locked
+corners. That run took 21 minutes 49 seconds on this machine's 8 cores and 167 minutes of CPU time.
+`signoff/demure_bridge.toml` and `signoff/int1_core.toml` both ended SIGNOFF OPEN, with every failing
+item in `signoff/pending`. No layout is drawn yet, so no figure comes from an extracted netlist, and
+no figure comes from the model, which is not built yet.
 
 | Row | Limit | Worst | Where | Status |
 |:--|:--|:--|:--|:--|
-| track_typ: DC tracking after trim at tt | at most 1% of full scale | 0.033% | tt | met |
-| track: DC tracking after trim, every corner | at most 1% of full scale | 0.559% | ss_hot | met |
+| track_typ: DC tracking after trim at tt | at most 1% of full scale | 0.058% | tt | met |
+| track: DC tracking after trim, every corner | at most 1% of full scale | 0.555% | ss_hot | met |
 | ota1_gain | at least 50 dB | 58.2 dB | ss_hot | met on the schematic; extraction open |
 | ota1_ugb, with the integrator load | at least 60 MHz | 98.3 MHz | ss_hot | met on the schematic; extraction open |
 | ota1_pm, with the integrator load | at least 55 degrees | 79.5 degrees | ff_cold | met on the schematic; extraction open |
@@ -47,18 +49,19 @@ which is not built yet.
 | nov_dead | at least 1 ns | 1.42 ns | ff_cold | met |
 | nov_shoot | at most 100 uA | 3.3 uA | ff_cold | met |
 | bridge_r | at most 2 ohm | 1.39 ohm | ss_hot | met |
-| power at tt | at most 1.6 mW | 0.72 mW | tt, -1/2 of full scale | met |
+| power at tt | at most 1.6 mW | 0.724 mW | tt, -1/2 of full scale | met |
 | model_agree | at most 0.5% of full scale | none | | open: no model yet |
 | sndr at -6 dBFS, on the model | at least 70 dB | none | | open: no model yet |
 | dr (stretch), on the model | at least 80 dB | none | | open: no model yet |
 | qsum bench, reset test, route, setup and hold slack | 0 failures, 0 unknowns, 0 violations, no negative slack | none | | open: not built |
 
-Other figures of the same run: the trim lands on code 52 at tt, 4 at ss and 117 at ff, the trim check at tt
-reads -0.03%, and the summing nodes sit at 341 to 351 mV at tt and 301 to 330 mV at ss for every input.
-The tracking error at ss_hot (0.56%) is the rise of rppd from 27 C to 85 C after trim. It is 0.23% at
-ss_cold and 0.26% at ff_cold. In the same run the +1/2 points at tt and ff_cold stopped under Gear,
-and the ff_cold point finished only with Gear at reltol = 1e-4 (31 s of CPU time a clock). bridge_nov reads a peak
-off-switch Vds of 1.70 to 1.84 V, above the kit's 1.5 V, which is open. The full-scale stream at tt
+Other figures of the same run: the loop gain at the reference code reads 1.042 at tt, 1.261 at ss and
+0.844 at ff, so the trim lands on code 52 at tt, 4 at ss and 117 at ff. The trim check reads -0.058%
+of full scale at tt, -0.056% at ss and -0.053% at ff. The summing nodes sit at 343 to 357 mV at tt,
+303 to 332 mV at ss and 371 to 375 mV at ff for every input. The tracking error at ss_hot (0.55%) is
+the rise of rppd from 27 C to 85 C after trim. It is 0.22% at ss_cold and 0.19% at ff_cold. No loop
+run stopped. bridge_nov reads a peak off-switch Vds of 1.70 to 1.84 V, above the kit's 1.5 V, which is
+open. The full-scale stream at tt
 (run once, outside CI) is recorded in the design note on the full-scale stream, and the waveforms of
 `make sim` follow.
 
@@ -160,8 +163,14 @@ and rf_array's resistance at codes 0, 5, 54, 119 and 127 at 27 C and 85 C.
 Every loop run uses Gear integration at reltol = 1e-4 and no other method. A run that stops with
 "timestep too small" fails its bench and is not repeated. `make method-check` shows these settings on
 every loop deck of CI at each corner, on the same decks with 0.1 fF on every node of one block, and
-against Gear at reltol = 1e-5 (design note on loop transients stopping). A loop run of 32 clocks
-after the 1.25 us supply ramp costs CPU_PER_RUN.
+against Gear at reltol = 1e-5 (design note on loop transients stopping).
+
+A loop run of 32 clocks after the 1.25 us supply ramp took 283 to 360 s of CPU time in the CI run
+above, with eight runs sharing the machine, which is about 11 s a clock. The kit's PSP model costs
+about 10 us a device for each Newton iteration, and the circuit holds about 660 transistors and 165
+resistors and capacitors. loop_dc runs five loop transients at tt and six at each other corner (two,
+then three or four in parallel), and power runs three at tt, so the runs are kept short and the
+averages rely on the charge correction.
 
 The planted fault `tests/faults/nov_cross_coupling_lost.patch` removes the cross-coupling of one
 half-bridge's driver, and `bridge_nov` must then miss its dead-time row.

@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # signoff runs the benches' scripts as python3, so the environment comes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff sim fullscale match checks method-check
+.PHONY: test unit signoff bench sim fullscale match checks method-check
 
 # unit tests of the measurement code, then every sign-off configuration
 test: unit signoff
@@ -25,6 +25,12 @@ signoff: $(VENV)/ready
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit $$?; \
 	done
+
+# one bench at one corner while designing, for example make bench BENCH=ota1_ac CORNER=ss_hot
+BENCH ?= ota1_ac
+CORNER ?= tt
+bench: $(VENV)/ready
+	signoff sim signoff/demure_bridge.toml $(BENCH) --corner $(CORNER)
 
 # whole circuit at tt on a -6 dBFS sine, written to doc/waves_tt.png
 sim: $(VENV)/ready

@@ -30,9 +30,10 @@ Check
 corners perturb all 13 leaf blocks), and at tt and ss_hot the +1/2 and -1/2 DC runs again with Gear at
 reltol = 1e-5.
 
-The check ran once on this machine, four corners at a time (``make method-check`` on the branch that
-brought these settings in; the CPU times were taken under that load). All 56 runs finished, none
-stopped:
+The check ran on a clean clone of commit 8f71af6, with the four corners at once (up to 16 runs sharing
+this machine's 8 cores, so the CPU times below are taken under that load). All 56 runs finished, and
+none stopped. An earlier run of the same decks, before the script's report was reworded, read the
+same figures.
 
 .. list-table::
    :header-rows: 1
@@ -46,32 +47,32 @@ stopped:
    * - tt
      - 18
      - 52
-     - below 1 uV
+     - below 1 uV and 1 uW
      - 1 uV (0.0001% of full scale)
-     - 270 to 423 s; 726 to 748 s at 1e-5
+     - 253 to 421 s; 565 to 581 s at 1e-5
    * - ss_hot
      - 14
      - 4
      - below 1 uV
      - 4 uV (0.0005% of full scale)
-     - 263 to 431 s; 737 to 745 s at 1e-5
+     - 324 to 414 s; 581 to 589 s at 1e-5
    * - ss_cold
      - 12
      - 4
      - below 1 uV
      - not run
-     - 322 to 410 s
+     - 348 to 430 s
    * - ff_cold
      - 12
      - 117
      - below 1 uV
      - not run
-     - 315 to 410 s
+     - 333 to 424 s
 
-The perturbed runs took other time steps (8 to 20 points apart of about 18,400 in the two pairs
-compared, and up to 15 mV apart on the bridge outputs at the edges), but every averaged output and every power figure agreed with its
-deck to the third decimal of a millivolt or a milliwatt. Gear at reltol = 1e-5 costs about 2.2 times
-the CPU time of 1e-4 and moved the half-scale outputs by 4 uV at most.
+The perturbed runs took other time steps (18,369 against 18,389 points in the -1/2 run at ss_hot, with
+the bridge outputs up to 15 mV apart at the edges), but every averaged output and every power figure
+agreed with its deck to the third decimal of a millivolt or a milliwatt. Gear at reltol = 1e-5 moved
+the half-scale outputs by 4 uV at most.
 
 This shows that the chosen settings ran every deck of CI, and those decks perturbed, without a stop.
 It does not show why Gear at the default reltol fails at the clock edges. That cause has not been

@@ -17,6 +17,7 @@ At every corner away from 27 C and 1.2 V, ``loop_dc`` runs a third deck at the t
 full scale and the trim conditions, and prints ``trim_check_err_pct``. At tt the +1/2 DC point is that
 deck.
 
-In ``make method-check`` the trim landed on code 52 at tt, 4 at ss and 117 at ff, and the trim check
-read -0.058%, -0.056% (both ss corners) and -0.053% of full scale. A step of the code moves the gain
-by 0.35%, so each check lies within half a step.
+In the CI run of commit dc44380 the loop gain at code 64 read 1.042 at tt, 1.261 at ss and 0.844 at ff,
+the trim landed on code 52, 4 and 117, and the trim check read -0.058%, -0.056% (both ss corners) and
+-0.053% of full scale. A step of the code moves the gain by 0.35%, so each check lies within half a
+step.

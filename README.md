@@ -86,7 +86,8 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | `make method-check` | every loop run of CI at each corner, the same runs with 0.1 fF on every node of one block, and the half-scale runs at tt and ss_hot at reltol = 1e-5, outside CI |
 
 `.ci/run` installs the system packages it needs and runs `make test`.
-One bench at one corner runs with `signoff sim signoff/demure_bridge.toml BENCH --corner tt`.
+One bench at one corner runs with `make bench BENCH=ota1_ac CORNER=tt`, which calls
+`signoff sim signoff/demure_bridge.toml BENCH --corner CORNER` with the environment on PATH.
 
 ## Interface
 

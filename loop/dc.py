@@ -3,12 +3,11 @@
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from loop.run import FULL_SCALE, PERIOD, Run, codes_for, edge_time, simulate
+from loop.run import FULL_SCALE, PERIOD, Run, codes_for, edge_time, run_bench, simulate
 from measure import MeasureError
 from measure.average import sliding_corrected, sliding_windows, window_average
 from measure.trim import balance_gain, tracking_error, trim_code
@@ -16,6 +15,7 @@ from measure.trim import balance_gain, tracking_error, trim_code
 SETTLE = 8
 WINDOW = 16
 STARTS = 8
+CLOCKS = SETTLE + STARTS + WINDOW
 REFERENCE_CODE = 64
 INTEGRATOR_RATIO = 8.0
 LEVELS = [-0.5, 0.0, 0.5]
@@ -51,9 +51,8 @@ def trim_window(run, level):
 
 def trim_runs(trim_supply, trim_temperature):
     """The two runs at the reference code, at the trim conditions."""
-    clocks = SETTLE + STARTS + WINDOW
-    return [Run("trim_high", codes_for(TRIM_LEVEL, clocks), REFERENCE_CODE, trim_supply, trim_temperature),
-            Run("trim_low", codes_for(-TRIM_LEVEL, clocks), REFERENCE_CODE, trim_supply, trim_temperature)]
+    return [Run("trim_high", codes_for(TRIM_LEVEL, CLOCKS), REFERENCE_CODE, trim_supply, trim_temperature),
+            Run("trim_low", codes_for(-TRIM_LEVEL, CLOCKS), REFERENCE_CODE, trim_supply, trim_temperature)]
 
 
 def solve_trim(high, low, reference):
@@ -64,10 +63,9 @@ def solve_trim(high, low, reference):
 
 def point_runs(code, supply, at_trim, trim_supply, trim_temperature):
     """DC points at the corner, and the trim check where the corner is away from the trim conditions."""
-    clocks = SETTLE + STARTS + WINDOW
-    runs = [Run(f"dc_{index}", codes_for(level, clocks), code, supply) for index, level in enumerate(LEVELS)]
+    runs = [Run(f"dc_{index}", codes_for(level, CLOCKS), code, supply) for index, level in enumerate(LEVELS)]
     if not at_trim:
-        runs.append(Run("trim_check", codes_for(TRIM_LEVEL, clocks), code, trim_supply, trim_temperature))
+        runs.append(Run("trim_check", codes_for(TRIM_LEVEL, CLOCKS), code, trim_supply, trim_temperature))
     return runs
 
 
@@ -96,7 +94,6 @@ def main():
     trim_supply = float(os.environ["SIGNOFF_TRIM_VDD"])
     trim_temperature = float(os.environ["SIGNOFF_TRIM_TEMP"])
     reference = float(os.environ["SIGNOFF_VREF"])
-    clocks = SETTLE + STARTS + WINDOW
 
     # tabulate rf_array at the trim conditions and hot
     print(f"loop_dc at {os.environ.get('SIGNOFF_CORNER')}: rf_array table", flush=True)
@@ -131,13 +128,9 @@ def main():
     print(f"track_err_pct = {error:.4f}")
 
     every = [high, low, *done]
-    print(f"cpu_s_per_clock = {max(run.cpu_seconds for run in every) / clocks:.3f}")
+    print(f"cpu_s_per_clock = {max(run.cpu_seconds for run in every) / CLOCKS:.3f}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, KeyError) as error:
-        print(f"loop_dc failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("loop_dc", main)

@@ -1,13 +1,11 @@
 """Full-scale stream: +1 for 200 clocks, then -1, on the whole circuit."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from loop.run import Run, edge_time, simulate
-from measure import MeasureError
+from loop.run import Run, edge_time, run_bench, simulate
 from measure.average import charge_corrected, value_at, window_average
 
 HALF = 200
@@ -43,8 +41,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, KeyError) as error:
-        print(f"fullscale failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("fullscale", main)

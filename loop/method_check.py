@@ -1,13 +1,14 @@
 """Integration method check of the loop runs: CI's decks, the same decks perturbed, and a tighter reltol."""
 
+import dataclasses
+import itertools
 import os
 import re
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from loop import dc, power
-from loop.run import FULL_SCALE, METHOD, Run, simulate_one
+from loop.run import FULL_SCALE, METHOD, run_bench, simulate_one
 from measure import MeasureError
 
 BLOCKS = ["guard", "bias", "clkgen", "logic_dff", "state_logic", "nov_buf", "hbridge", "ota1", "rf_array",
@@ -50,7 +51,7 @@ def perturb(netlist, block, value):
 
 
 def perturbed_netlists(folder, netlist, corner):
-    """One perturbed copy of the corner's netlist a block, and the order in which decks take them."""
+    """One perturbed copy of the corner's netlist a block, and the blocks in the order decks take them."""
     text = Path(netlist).read_text()
     paths = {}
     for block in BLOCKS:
@@ -61,7 +62,7 @@ def perturbed_netlists(folder, netlist, corner):
         print(f"  {block}: {PERTURBATION} on {count} nodes", flush=True)
     # start each corner at another block, so that the corners together perturb every block
     offset = 3 * CORNERS.index(corner) if corner in CORNERS else 0
-    return paths, [BLOCKS[(offset + index) % len(BLOCKS)] for index in range(64)]
+    return paths, itertools.islice(itertools.cycle(BLOCKS), offset, None)
 
 
 def run_all(jobs, folder, header, workers):
@@ -79,7 +80,8 @@ def run_all(jobs, folder, header, workers):
 
 
 def copies(runs, suffix):
-    return [Run(f"{run.name}_{suffix}", run.codes, run.trim, run.supply, run.temperature, run.receiver) for run in runs]
+    """Unsimulated copies of runs under new names."""
+    return [dataclasses.replace(run, name=f"{run.name}_{suffix}", data={}, cpu_seconds=0.0) for run in runs]
 
 
 def changes(values):
@@ -126,8 +128,7 @@ def main():
     reference = float(os.environ["SIGNOFF_VREF"])
     workers = int(os.environ.get("LOOP_WORKERS", "8"))
     print(f"method check at {corner}: {METHOD}, perturbed copies, and {REFERENCE_METHOD} on the half-scale points", flush=True)
-    paths, order = perturbed_netlists(folder, netlist, corner)
-    blocks = iter(order)
+    paths, blocks = perturbed_netlists(folder, netlist, corner)
 
     # run the trim decks as loop_dc has them, and perturbed copies
     trim = dc.trim_runs(trim_supply, trim_temperature)
@@ -162,8 +163,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, KeyError) as error:
-        print(f"method_check failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("method_check", main)

@@ -1,11 +1,9 @@
 """Supply power of the whole circuit without the receiver."""
 
 import os
-import sys
 from pathlib import Path
 
-from loop.run import Run, codes_for, edge_time, simulate
-from measure import MeasureError
+from loop.run import Run, codes_for, edge_time, run_bench, simulate
 from measure.average import window_average
 
 SETTLE = 8
@@ -42,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, KeyError) as error:
-        print(f"power failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("power", main)

@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -164,3 +165,12 @@ def simulate(runs, folder, workers=4):
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda run: simulate_one(run, folder, header, netlist), runs))
+
+
+def run_bench(name, main):
+    """Exit with main's status; a measurement or environment error fails the bench with its reason."""
+    try:
+        sys.exit(main())
+    except (MeasureError, KeyError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -2,13 +2,11 @@
 
 import math
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from loop.run import FULL_SCALE, PERIOD, ROOT, Run, edge_time, simulate, stream
-from measure import MeasureError
+from loop.run import FULL_SCALE, PERIOD, ROOT, Run, edge_time, run_bench, simulate, stream
 
 CLOCKS = 180
 SINE_CLOCKS = 320
@@ -63,8 +61,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, KeyError) as error:
-        print(f"wave failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("wave", main)

@@ -1,7 +1,9 @@
 ota1 loop gain in the first integrator
 .include ../cells/int1_core.spice
 
-.param ph=2 kv=1 ki=0 kcv=0 kci=0
+.param ph=2 kv=1 ki=0 kcv=0 kci=0 side_mv=0
+* summing-node level of the running loop, (VDD/2 + VREF/2) / 3
+.param vsum={(vdd/2 + vref/2)/3}
 
 * supplies and bias
 VDD vdd 0 {vdd}
@@ -26,14 +28,26 @@ RP2E p2s p2e 200
 RP2B p2bs p2b 200
 RP2EB p2bs p2eb 200
 
-* code 0, no reset, bridge at state 0 through its on-resistance
-* with the phases held, the summing nodes sit at VDD/4 instead of about 0.33 V in operation,
-* which reads the gain about 1 dB low
+* code 0, no reset, bridge requests low so that CX is high, as at state 0
 RDP dpos 0 200
 RDN dneg 0 200
 RRST rst 0 200
-RHP hp 0 1.5
-RHN hn 0 1.5
+RHPON hpon 0 200
+RHNON hnon 0 200
+
+* bridge at state 0 through its on-resistance, at the loop's operating point
+* With the phases held, CS1 carries no DC and the summing nodes would sit at VDD/4.
+* A common level of 2 vsum - VDD/2 behind the on-resistance lifts them through RF to
+* the loop's level. A servo moves HP against HN until y1 sits side_mv away from its
+* common mode on each side, and its 1e6 s time constant leaves it open over the sweep.
+RHP hp hpx 1.5
+RHN hn hnx 1.5
+VHC hc 0 {2*vsum - vdd/2}
+BERR err 0 v = v(y1p) - v(y1n) - {2e-3*side_mv}
+RERR err errf 1meg
+CERR errf 0 1
+EHP hpx hc errf 0 10
+EHN hnx hc errf 0 -10
 
 * trim code 54
 VTH th 0 {vdd}
@@ -45,7 +59,7 @@ RT2 t2 th 200
 RT1 t1 th 200
 RT0 t0 0 200
 
-XDUT hp hn dpos dneg p1 p1b p1e p1eb p2 p2b p2e p2eb rst t6 t5 t4 t3 t2 t1 t0
+XDUT hp hn hpon hnon dpos dneg p1 p1b p1e p1eb p2 p2b p2e p2eb rst t6 t5 t4 t3 t2 t1 t0
 + y1p y1n vref ib1 vcm vdd 0 fbp fbn cmo cmc int1_core
 
 * next stage: CS2, two a1 capacitors and wire on each output
@@ -72,38 +86,41 @@ set wr_singlescale
 set wr_vecnames
 foreach phase 2 1
   alterparam ph = $phase
+  foreach side 0 150 -150 250 -250
+    alterparam side_mv = $side
 
-  * differential loop, voltage then current injection
-  alterparam kv = 1
-  alterparam ki = 0
-  alterparam kcv = 0
-  alterparam kci = 0
-  reset
-  ac dec 20 100 10g
-  let a_dm = -(v(y1p) - v(y1n)) / (v(fbp) - v(fbn))
-  let gol = (v(y1p) - v(y1n)) / (v(xdut.sn) - v(xdut.sp))
-  wrdata loop_p{$phase}_dmv.txt a_dm gol
-  alterparam kv = 0
-  alterparam ki = 1
-  reset
-  ac dec 20 100 10g
-  let iy = i(vpp) - i(vpn)
-  let b_dm = iy / (1 - iy)
-  wrdata loop_p{$phase}_dmi.txt b_dm
+    * differential loop, voltage then current injection
+    alterparam kv = 1
+    alterparam ki = 0
+    alterparam kcv = 0
+    alterparam kci = 0
+    reset
+    ac dec 10 1k 3g
+    let a_dm = -(v(y1p) - v(y1n)) / (v(fbp) - v(fbn))
+    let gol = (v(y1p) - v(y1n)) / (v(xdut.sn) - v(xdut.sp))
+    wrdata loop_p{$phase}_{$side}_dmv.txt a_dm gol
+    alterparam kv = 0
+    alterparam ki = 1
+    reset
+    ac dec 10 1k 3g
+    let iy = i(vpp) - i(vpn)
+    let b_dm = iy / (1 - iy)
+    wrdata loop_p{$phase}_{$side}_dmi.txt b_dm
 
-  * common-mode loop, voltage then current injection
-  alterparam ki = 0
-  alterparam kcv = 1
-  reset
-  ac dec 20 100 10g
-  let a_cm = -v(cmo) / v(cmc)
-  wrdata loop_p{$phase}_cmv.txt a_cm
-  alterparam kcv = 0
-  alterparam kci = 1
-  reset
-  ac dec 20 100 10g
-  let b_cm = i(vpc) / (1 - i(vpc))
-  wrdata loop_p{$phase}_cmi.txt b_cm
+    * common-mode loop, voltage then current injection
+    alterparam ki = 0
+    alterparam kcv = 1
+    reset
+    ac dec 10 1k 3g
+    let a_cm = -v(cmo) / v(cmc)
+    wrdata loop_p{$phase}_{$side}_cmv.txt a_cm
+    alterparam kcv = 0
+    alterparam kci = 1
+    reset
+    ac dec 10 1k 3g
+    let b_cm = i(vpc) / (1 - i(vpc))
+    wrdata loop_p{$phase}_{$side}_cmi.txt b_cm
+  end
 end
 .endc
 .end

@@ -1,5 +1,5 @@
 * Hybrid first integrator
-.subckt int1_core HP HN DPOS DNEG P1 P1B P1E P1EB P2 P2B P2E P2EB RST T6 T5 T4 T3 T2 T1 T0
+.subckt int1_core HP HN HPON HNON DPOS DNEG P1 P1B P1E P1EB P2 P2B P2E P2EB RST T6 T5 T4 T3 T2 T1 T0
 + Y1P Y1N VREF IB VCM VDD VSS FBP FBN CMO CMC
 
 * op-amp
@@ -81,11 +81,14 @@ XRFP HP SP S6 S5 S4 S3 S2 S1 S0 VSS rf_array
 XRFN HN SN S6 S5 S4 S3 S2 S1 S0 VSS rf_array
 
 * common-mode cancel
-* CX is high only while both outputs are low, and 2 x RF from it
+* CX is high only while both bridge requests are low, and 2 x RF from it
 * matches the bridge's VDD / (2 RF) common-mode step at every code
+* The NOR takes the requests, not HP and HN, because the outputs swing a diode drop
+* past the rails in every dead time. CX then leads the bridge by its driver delay on
+* both edges, so the charge it carries in a clock is unchanged.
 * the copies next to the summing nodes face them with their fixed ends, so that
 * their switch capacitance stays off the summing nodes
-XNCX CX HP HN VDD VSS sg13g2_nor2_1
+XNCX CX HPON HNON VDD VSS sg13g2_nor2_1
 XRCP1 CX CXP S6 S5 S4 S3 S2 S1 S0 VSS rf_array
 XRCP2 SP CXP S6 S5 S4 S3 S2 S1 S0 VSS rf_array
 XRCN1 CX CXN S6 S5 S4 S3 S2 S1 S0 VSS rf_array

@@ -12,19 +12,23 @@ XMT1 T1 PB VDD VDD sg13_lv_pmos w=12u l=0.5u ng=3
 XMTF TF PB VDD VDD sg13_lv_pmos w=104u l=0.5u ng=26
 
 * stage 1
-* PMOS pair for the 0.33 V summing nodes, 40 um2 a device against offset and flicker noise
-XM1A XA INP T1 VDD sg13_lv_pmos w=80u l=0.5u ng=16
-XM1B XB INN T1 VDD sg13_lv_pmos w=80u l=0.5u ng=16
+* PMOS pair for the 0.33 V summing nodes, 90 um2 a device against offset and flicker noise
+* The loop carries ota1's offset to the output about three times over.
+XM1A XA INP T1 VDD sg13_lv_pmos w=120u l=0.75u ng=24
+XM1B XB INN T1 VDD sg13_lv_pmos w=120u l=0.75u ng=24
 * loads are diodes for common mode only, so stage 2 mirrors their current
-* 500 kohm rhigh to the common-mode gate
-XM3A XA XM VSS VSS sg13_lv_nmos w=7.5u l=1.5u ng=2
-XM3B XB XM VSS VSS sg13_lv_nmos w=7.5u l=1.5u ng=2
-XRXA XA XM VSS rhigh w=0.5u l=154u
-XRXB XB XM VSS rhigh w=0.5u l=154u
-* cross-coupled pair cancels about half of the load conductance, for 6 to 10 dB more gain
-* 1 um width would reach full cancellation at ff and latch the stage
-XM4A XA XB VSS VSS sg13_lv_nmos w=0.3u l=1.5u ng=1
-XM4B XB XA VSS VSS sg13_lv_nmos w=0.3u l=1.5u ng=1
+* L = 3 um and W/L = 4 keep their gm low and their area large, because their mismatch
+* was the largest part of the offset
+* 250 kohm rhigh to the common-mode gate keeps its pole with the loads' gates above 2 MHz,
+* where the CMFB loop would otherwise lose 20 degrees at ss_cold
+XM3A XA XM VSS VSS sg13_lv_nmos w=12u l=3u ng=4
+XM3B XB XM VSS VSS sg13_lv_nmos w=12u l=3u ng=4
+XRXA XA XM VSS rhigh w=0.5u l=77u
+XRXB XB XM VSS rhigh w=0.5u l=77u
+* cross-coupled pair cancels part of the load conductance for more gain
+* W/L = 0.13 with the long loads, because 0.2 cancelled nearly all of it at ff_cold
+XM4A XA XB VSS VSS sg13_lv_nmos w=0.4u l=3u ng=1
+XM4B XB XA VSS VSS sg13_lv_nmos w=0.4u l=3u ng=1
 
 * common-mode neutralization, 200 fF crossed from the inputs
 * CI1 carries the output common mode onto the inputs, and the stage 1 tail node then
@@ -34,7 +38,8 @@ XCNA INP XB cap_cmim w=11.55u l=11.55u
 XCNB INN XA cap_cmim w=11.55u l=11.55u
 
 * stage 2
-* 10 x M3 with equal fingers, about 175 uA a side
+* about 11 x M3's current, 175 uA a side, with the CMFB loads taking up the spread
+* between the 3 um loads and this 1.5 um mirror
 * L = 1.5 um for output resistance, and its gate capacitance places the feedforward zero
 XM5A OUTP XA VSS VSS sg13_lv_nmos w=75u l=1.5u ng=20
 XM5B OUTN XB VSS VSS sg13_lv_nmos w=75u l=1.5u ng=20
@@ -54,6 +59,11 @@ XRSA OUTP CMS VSS rhigh w=0.5u l=77u
 XRSB OUTN CMS VSS rhigh w=0.5u l=77u
 XCSA OUTP CMS cap_cmim w=5.77u l=5.77u
 XCSB OUTN CMS cap_cmim w=5.77u l=5.77u
+* about 370 kohm from CMS to VDD, so that the outputs settle at a third of VDD while CMS sits at VCM
+* The feedforward pair leaves saturation once an output rises about |Vtp| above the summing
+* nodes (0.68 V at ss_hot) and stage 2 below about 0.2 V, and a third of VDD keeps a 0.25 V
+* swing a side between them at every corner.
+XRSU VDD CMS VSS rhigh w=0.5u l=113u
 
 * CMFB amplifier, 11 uA tail
 * wide NMOS pair leaves the tail in saturation at VCM = 0.54 V

@@ -86,9 +86,9 @@ marked *open* names the part of the work that will cover it and stands in ``sign
      - medium
      - During dead time the inductive load current drives the output a diode drop past the rail, so the
        off switch sees more than the kit's 1.5 V.
-     - The dead time at ff_cold is held near 1.2 to 2 ns, and the peak is recorded.
-     - ``bridge_nov`` prints ``vds_peak_v``; the reading is above 1.5 V at every corner and is *open*
-       (datasheet and reliability review).
+     - The dead time at ff_cold is held near 1.2 to 2 ns, and the peak is recorded. Three attempts to
+       bring it within 1.65 V are recorded in the design note on overstress (see RV1).
+     - ``bridge_nov`` prints ``vds_peak_v`` (1.70 to 1.84 V over the corners); *open* (overstress).
    * - SR1
      - medium
      - A P/N mismatch of RF, the cancel resistors or the CS1 halves puts a term in |output| into the
@@ -103,11 +103,8 @@ marked *open* names the part of the work that will cover it and stands in ``sign
      - ota1's offset reaches the output times a noise gain of about 2.5, and the tracking budget has
        no room for it.
      - Measure ota1's offset on fixed-seed samples before layout and hold gain error plus the noise
-       gain times the offset within 1%. ``int1_match`` (40 samples at tt, schematic) reads ota1's offset
-       from -2.8 to +2.1 mV (sigma 1.06 mV), and the summing nodes' loading gives a noise gain near 3,
-       so the worst sample moves the output by about 0.94% of full scale. Chopping or auto-zeroing ota1
-       is the likely fix.
-     - ``make match``; the fix and a mismatch run of loop_dc are *open*.
+       gain times the offset within 1%. The noise gain is near 3, and the fix is that of RV2.
+     - ``track_budget`` row (see RV2).
    * - SR3
      - medium
      - With CLK stopped, the guard holds state 0 while TEN is high, so an on-resistance test with CLK
@@ -127,23 +124,31 @@ marked *open* names the part of the work that will cover it and stands in ``sign
      - The power devices see 1.70 to 1.84 V of Vds and about as much Vgd in every dead time, above the
        kit's 1.65 V rating, and the cancel network's NOR takes HP and HN, which swing a diode drop past
        the rails, on its gates.
-     - *open*: drive the cancel network from nodes inside the rails and print every lv device's peak
-       Vds and Vgd with its time above 1.65 V.
-     - ``bridge_nov`` prints the peak off-switch Vds; the rest is *open* (overstress).
+     - The NOR takes the bridge requests HPON and HNON. Wider switches, a shorter dead time and off
+       gates held near threshold were tried: none brings the peak within 1.65 V at every corner
+       without failing the shoot-through or dead-time row (design note on overstress).
+     - ``bridge_nov`` prints each power device's peak Vds, Vgd and Vgs, the gates against the rails,
+       and the longest time above 1.65 V in a clock; the overstress stays *open* with its figures.
    * - RV2
      - high
      - ota1's offset reaches the output about three times over (RF, CS1's switched resistance, the
        cancel resistors and 2 x RF to VSS), and ``int1_match`` referred it through a divider gain of
        1.82 where the bent rppd devices give 1.69.
-     - ``int1_match`` now refers the offset through the divider gain that it simulates (1.689 at tt).
-       The circuit fix is *open* (see SR2).
-     - ``make match``; the offset row at ss_hot is *open* (ota1-offset).
+     - ``int1_match`` refers the offset through the divider gain that it simulates. ota1's input pair
+       and loads are larger (offset sigma 1.03 mV to 0.57 mV at ss_hot), and the trim target is
+       centred on RF's drift from 0 C to 85 C (design note on ota1's offset).
+     - ``track_budget`` row: worst of 40 samples at ss_hot, gain error plus offset, 0.90% against 1%;
+       one loop_dc run at ss_hot with the worst sample's offset (design note on ota1's offset).
    * - RV3
      - high
-     - ``ota1_ac`` holds the summing nodes at VDD/4 and y1 at zero, but the loop runs them at 0.30 to
-       0.35 V with y1 swinging 0.15 to 0.24 V a side, where the feedforward pair leaves saturation.
-     - *open*: bias the bench at the loop's operating point with output offsets, and mend ota1 there.
-     - *open* (ota1 at the loop's operating point).
+     - ``ota1_ac`` held the summing nodes at VDD/4 and y1 at zero, but the loop runs them at 0.33 to
+       0.37 V with y1 swinging 0.15 to 0.24 V a side, where the feedforward pair leaves saturation
+       (46.9 dB at ss_hot with 250 mV a side).
+     - ``ota1_ac`` lifts the summing nodes to the loop's level and holds y1 at 0, +-150 and +-250 mV a
+       side, and prints the worst case. ota1's outputs sit at a third of VDD, between the feedforward
+       pair's and stage 2's limits (design note on ota1's output swing).
+     - ``ota1_ac`` rows at every corner (worst gain 52.3 dB at ss_hot); recorded runs at 1.32 V and
+       85 C on ff (50.9 dB) and tt (54.4 dB) transistors.
    * - RV4
      - medium
      - The trim's charge correction assumed a loop gain of 1, but the runs at the reference code have

@@ -10,7 +10,7 @@ import numpy as np
 from loop.run import FULL_SCALE, PERIOD, Run, codes_for, edge_time, run_bench, simulate
 from measure import MeasureError
 from measure.average import sliding_corrected, sliding_windows, window_average
-from measure.trim import balance_gain, tracking_error, trim_code
+from measure.trim import TRIM_TARGET, balance_gain, tracking_error, trim_code
 
 SETTLE = 8
 WINDOW = 16
@@ -56,9 +56,9 @@ def trim_runs(trim_supply, trim_temperature):
 
 
 def solve_trim(high, low, reference):
-    """Loop gain at the reference code and the trim code that brings it to 1."""
+    """Loop gain at the reference code and the trim code that brings it to the trim target."""
     measured = balance_gain(trim_window(high, TRIM_LEVEL), trim_window(low, -TRIM_LEVEL), reference, INTEGRATOR_RATIO, WINDOW)
-    return measured, trim_code(measured, REFERENCE_CODE)
+    return measured, trim_code(measured, REFERENCE_CODE, TRIM_TARGET)
 
 
 def point_runs(code, supply, at_trim, trim_supply, trim_temperature):
@@ -115,7 +115,9 @@ def main():
     done = simulate(point_runs(code, supply, at_trim, trim_supply, trim_temperature), folder)
     points = done[:len(LEVELS)]
     check = points[LEVELS.index(TRIM_LEVEL)] if at_trim else done[-1]
-    print(f"trim_check_err_pct = {100 * (averaged_output(check)[0] - TRIM_LEVEL * FULL_SCALE) / FULL_SCALE:.4f}")
+    # the trim check is judged against the target, which sits below 1 by half of RF's drift
+    expected = TRIM_TARGET * TRIM_LEVEL * FULL_SCALE
+    print(f"trim_check_err_pct = {100 * (averaged_output(check)[0] - expected) / FULL_SCALE:.4f}")
 
     judged = []
     for level, run in zip(LEVELS, points):

@@ -5,12 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
+from loop.dc import solve_trim, trim_runs
 from loop.run import Run, edge_time, run_bench, simulate
 from measure.average import charge_corrected, value_at, window_average
 
 HALF = 200
 TAIL = 100
-TYPICAL_CODE = 54
 INTEGRATOR_RATIO = 8.0
 
 
@@ -27,8 +27,15 @@ def tail_average(run, end):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
-    print(f"fullscale at {os.environ.get('SIGNOFF_CORNER')}: +1 for {HALF} clocks, then -1", flush=True)
-    (run,) = simulate([Run("fullscale", [1] * HALF + [-1] * HALF, TYPICAL_CODE, supply)], folder)
+
+    # trim as loop_dc does, so that every corner streams at its own trim code
+    print(f"fullscale at {os.environ.get('SIGNOFF_CORNER')}: trim runs", flush=True)
+    high, low = simulate(trim_runs(float(os.environ["SIGNOFF_TRIM_VDD"]), float(os.environ["SIGNOFF_TRIM_TEMP"])), folder)
+    _, code = solve_trim(high, low, float(os.environ["SIGNOFF_VREF"]))
+    print(f"trim_code = {code}")
+
+    print(f"fullscale: +1 for {HALF} clocks, then -1", flush=True)
+    (run,) = simulate([Run("fullscale", [1] * HALF + [-1] * HALF, code, supply)], folder)
     data = run.data
     after = data["time"] > edge_time(20)
     for name, positive, negative in (("y1", "v(x1.y1p)", "v(x1.y1n)"), ("y2", "v(x1.y2p)", "v(x1.y2n)")):

@@ -1,4 +1,4 @@
-"""Bridge timing, shoot-through and path resistance"""
+"""Bridge timing, shoot-through, device stress and path resistance"""
 
 import argparse
 import os
@@ -12,6 +12,7 @@ NOV_COLUMNS = ["time", "v(hpon)", "v(hnon)", "v(gpp)", "v(gnp)", "v(gpn)", "v(gn
                "v(hp)", "v(hn)", "v(pvdd)", "idpp", "idnp", "idpn", "idnn"]
 VTH_COLUMNS = ["vthn", "vthp"]
 RON_COLUMNS = ["time", "v(hp)", "v(hn)", "v(pvdd)", "iload"]
+GATES = ["v(gpp)", "v(gnp)", "v(gpn)", "v(gnn)"]
 
 
 def read_table(path, columns, min_rows=2):
@@ -54,6 +55,32 @@ def crossings(time, signal, level):
     return result
 
 
+def time_above(time, signal, level):
+    """Time that the linearly interpolated signal spends above level, in seconds."""
+    before, after = signal[:-1] - level, signal[1:] - level
+    step = np.diff(time)
+    both = (before > 0) & (after > 0)
+    one = (before > 0) != (after > 0)
+    upper = np.where(before > 0, before, after)
+    share = np.divide(upper, np.abs(after - before), out=np.zeros_like(upper), where=one)
+    return float(np.sum(step[both]) + np.sum(step[one] * share[one]))
+
+
+def worst_clock_above(time, signal, level, clock, phase):
+    """Longest time above level within one clock period, periods starting at phase + k clock."""
+    first = np.ceil((time[0] - phase) / clock)
+    edges = phase + clock * np.arange(first, np.floor((time[-1] - phase) / clock) + 1)
+    grid = np.union1d(time, edges)
+    values = np.interp(grid, time, signal)
+    bounds = np.concatenate(([time[0]], edges, [time[-1]]))
+    worst = 0.0
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        inside = (grid >= begin) & (grid <= end)
+        if np.count_nonzero(inside) >= 2:
+            worst = max(worst, time_above(grid[inside], values[inside], level))
+    return worst
+
+
 def gaps(time, leave_drive, enter_drive):
     """Gaps from one switch leaving conduction to the other entering, in seconds.
 
@@ -86,17 +113,15 @@ def half_bridges(table):
 
 
 def nov_figures(tables, vthn, vthp, start):
-    """Dead time, shoot-through, off-switch Vds and request-to-output delay, worst over runs.
+    """Dead time, shoot-through and request-to-output delay, worst over runs.
 
     The PSP channel current ids is a magnitude without charge or junction terms, so it is
     signed here by the voltage across the channel: forward is PVDD to the output for the
     PMOS and the output to PVSS (ground) for the NMOS.
     """
-    dead, shoot, vds, delay = [], [], [], []
+    dead, shoot, delay = [], [], []
     for name, table in tables:
-        keep = table["time"] >= start
-        if np.count_nonzero(keep) < 10:
-            raise MeasureError(f"{name}: no samples after {start * 1e9:g} ns")
+        keep = window(name, table, start)
         time = table["time"][keep]
         pvdd = table["v(pvdd)"][keep]
         for side, request, out, gate_p, gate_n, ids_p, ids_n in half_bridges(table):
@@ -116,9 +141,6 @@ def nov_figures(tables, vthn, vthp, start):
             forward_n = np.abs(ids_n) * np.sign(out)
             shoot.append(float(np.max(np.clip(np.minimum(forward_p, forward_n), 0.0, None))))
 
-            # off switch drain-source voltage
-            vds.append(float(np.max(np.maximum(pvdd - out, out))))
-
             # request to mid-rail crossing
             middle = 0.5 * pvdd[-1]
             outputs = crossings(time, out, middle)
@@ -131,7 +153,56 @@ def nov_figures(tables, vthn, vthp, start):
     if not delay:
         raise MeasureError("no state change requested after the start time")
     return {"dead_ns": min(dead) * 1e9, "shoot_ua": max(shoot) * 1e6,
-            "vds_peak_v": max(vds), "delay_ns": max(delay) * 1e9}
+            "delay_ns": max(delay) * 1e9}
+
+
+def window(name, table, start):
+    keep = table["time"] >= start
+    if np.count_nonzero(keep) < 10:
+        raise MeasureError(f"{name}: no samples after {start * 1e9:g} ns")
+    return keep
+
+
+def device_stress(table, keep):
+    """|Vds|, |Vgd| and |Vgs| of each power device, PVSS at ground."""
+    pvdd = table["v(pvdd)"][keep]
+    stress = {}
+    for side, out_name in (("p", "v(hp)"), ("n", "v(hn)")):
+        out = table[out_name][keep]
+        gate_p, gate_n = table[f"v(gp{side})"][keep], table[f"v(gn{side})"][keep]
+        stress[f"mp{side}"] = (np.abs(pvdd - out), np.abs(gate_p - out), np.abs(pvdd - gate_p))
+        stress[f"mn{side}"] = (np.abs(out), np.abs(gate_n - out), np.abs(gate_n))
+    return stress
+
+
+def stress_figures(tables, start, clock, phase, rating):
+    """Peak |Vds|, |Vgd| and |Vgs| of every power device, and the worst clock's time above the rating.
+
+    The drivers' last stages see each power gate against VDD and ground, so their peak and
+    time above the rating come from the gate nodes.
+    """
+    figures = {}
+    for name, table in tables:
+        keep = window(name, table, start)
+        time = table["time"][keep]
+        vdd = table["v(pvdd)"][keep]
+        groups = device_stress(table, keep)
+        groups["driver"] = tuple(np.maximum(np.abs(vdd - table[gate][keep]), np.abs(table[gate][keep]))
+                                 for gate in GATES)
+        for device, parts in groups.items():
+            found = {"peak_v": float(max(np.max(part) for part in parts)),
+                     "over_ns": 1e9 * worst_clock_above(time, np.max(parts, axis=0), rating, clock, phase)}
+            if device != "driver":
+                found.update(vds_peak_v=float(np.max(parts[0])), vgd_peak_v=float(np.max(parts[1])),
+                             vgs_peak_v=float(np.max(parts[2])))
+            for key, value in found.items():
+                figure = f"{device}_{key}"
+                figures[figure] = max(figures.get(figure, value), value)
+    power = ["mpp", "mnp", "mpn", "mnn"]
+    figures["vds_peak_v"] = max(figures[f"{device}_vds_peak_v"] for device in power)
+    figures["vgd_peak_v"] = max(figures[f"{device}_vgd_peak_v"] for device in power)
+    figures["over_ns_per_clock"] = max(figures[f"{device}_over_ns"] for device in power + ["driver"])
+    return figures
 
 
 def ron_figures(table, samples, current):
@@ -171,10 +242,13 @@ def parse_state(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.bridge")
     sub = parser.add_subparsers(dest="bench", required=True)
-    nov = sub.add_parser("nov", help="dead time, shoot-through, Vds peak and delay")
+    nov = sub.add_parser("nov", help="dead time, shoot-through, delay and device stress")
     nov.add_argument("runs", nargs="+", help="wrdata files of the transient runs")
     nov.add_argument("--vth", required=True, help="wrdata file of the threshold replica")
     nov.add_argument("--start", default="150n", help="ignore the supply ramp before this time")
+    nov.add_argument("--clock", default="156.25n", help="clock period")
+    nov.add_argument("--phase", default="40n", help="start of the first clock period")
+    nov.add_argument("--rating", default="1.65", help="lv device voltage rating")
     ron = sub.add_parser("ron", help="path resistance in forced states")
     ron.add_argument("run", help="wrdata file of the transient run")
     ron.add_argument("--sample", nargs=2, action="append", required=True,
@@ -188,7 +262,12 @@ def main(argv=None):
             vthn, vthp = read_thresholds(os.path.join(folder, args.vth))
             print(f"thresholds: NMOS {vthn:.3f} V, PMOS {vthp:.3f} V", file=sys.stderr)
             tables = [(run, read_table(os.path.join(folder, run), NOV_COLUMNS)) for run in args.runs]
-            figures = nov_figures(tables, vthn, vthp, parse_value(args.start))
+            start, clock = parse_value(args.start), parse_value(args.clock)
+            if clock <= 0:
+                raise MeasureError(f"clock period must be positive, not {args.clock}")
+            figures = nov_figures(tables, vthn, vthp, start)
+            figures.update(stress_figures(tables, start, clock, parse_value(args.phase),
+                                          parse_value(args.rating)))
         else:
             table = read_table(os.path.join(folder, args.run), RON_COLUMNS)
             samples = [(parse_value(t), parse_state(s)) for t, s in args.sample]

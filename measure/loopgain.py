@@ -98,15 +98,27 @@ def measure_case(directory, case):
     }
 
 
+# held phases and differential output offsets (mV a side) that the bench writes
+PHASES = (1, 2)
+OFFSETS_MV = (0, 150, -150, 250, -250)
+CASES = [f"p{phase}_{offset}" for phase in PHASES for offset in OFFSETS_MV]
+
+
 def worst(results):
-    """Smallest value of each figure over the cases."""
-    return {name: min(result[name] for result in results) for name in results[0]}
+    """Smallest value of each figure over (case, figures) pairs, with the case that gave it."""
+    if not results:
+        raise MeasureError("no cases")
+    figures = {}
+    for name in results[0][1]:
+        case, result = min(results, key=lambda item: item[1][name])
+        figures[name] = (result[name], case)
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cases", nargs="*", default=["p1", "p2"],
-                        help="file prefixes after loop_ (default p1 p2)")
+    parser.add_argument("cases", nargs="*", default=CASES,
+                        help="file prefixes after loop_ (default: every phase and offset)")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
@@ -119,11 +131,13 @@ def main(argv=None):
             result = measure_case(args.dir, case)
             print(f"loopgain: case {case}: " + ", ".join(
                 f"{name} {value:.2f}" for name, value in result.items()), file=sys.stderr)
-            results.append(result)
+            results.append((case, result))
+        figures = worst(results)
     except MeasureError as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
-    for name, value in worst(results).items():
+    for name, (value, case) in figures.items():
+        print(f"loopgain: worst {name} in case {case}", file=sys.stderr)
         print(f"{name} = {value:.3f}")
     return 0
 

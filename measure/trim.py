@@ -14,6 +14,23 @@ def rf_ratio(code):
     return BASE + SPAN * code / CODES
 
 
+# RF's drift from the trim temperature to 85 C and to 0 C, rf_array at code 64 and the trim
+# supply (track_budget at tt); the trim target centres it, so the gain error is the same at both ends
+RF_DRIFT_HOT = 0.0110
+RF_DRIFT_COLD = -0.0042
+
+
+def centred_target(drift_hot, drift_cold):
+    """Gain target at the trim temperature that centres RF's drift between the temperature ends.
+
+    The drifts are RF's relative change from the trim temperature to each end (+0.0112 for +1.12%).
+    """
+    values = (drift_hot, drift_cold)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and -0.1 < value < 0.1 for value in values):
+        raise MeasureError(f"RF drifts {drift_hot!r} and {drift_cold!r} are not plausible")
+    return 1.0 / (1.0 + (drift_hot + drift_cold) / 2.0)
+
+
 def balance_gain(high, low, reference, integrator_ratio, clocks):
     """Loop gain RF x CS1 / Ts from the first integrator's charge balance in two runs.
 
@@ -55,3 +72,6 @@ def tracking_error(points, full_scale):
         raise MeasureError("no DC point to judge")
     worst = max(points, key=lambda point: abs(point[2] - point[1]))
     return 100.0 * abs(worst[2] - worst[1]) / full_scale, worst[0]
+
+
+TRIM_TARGET = centred_target(RF_DRIFT_HOT, RF_DRIFT_COLD)

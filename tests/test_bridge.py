@@ -77,6 +77,7 @@ def test_dead_time_and_shoot_known_answer(tmp_path, capsys):
     assert figures["dead_ns"] == pytest.approx(expected_gap(3.0), abs=0.01)
     assert figures["shoot_ua"] == pytest.approx(500, rel=0.01)
     assert figures["vds_peak_v"] == pytest.approx(VDD, abs=0.01)
+    assert figures["over_ns_per_clock"] == 0.0
 
 
 def test_delay_known_answer(tmp_path, capsys):
@@ -240,3 +241,64 @@ def test_case_clean_drive(tmp_path, capsys):
     assert code == 0
     assert figures["shoot_ua"] < 5
     assert figures["dead_ns"] == pytest.approx(expected_gap(4.0, vthn, vthp), abs=0.05)
+
+
+def overshoot_table(path, side, flat_ns, height=1.7):
+    """HP or HN held at VDD with a trapezoid to height once a 20 ns clock (0.5 ns edges)."""
+    time = np.linspace(0, 100e-9, 40001)
+    columns = {name: np.zeros_like(time) for name in bridge.NOV_COLUMNS}
+    columns["time"] = time
+    columns["v(pvdd)"] = np.full_like(time, VDD)
+    phase = (time % 20e-9) - 5e-9
+    rise = np.clip(phase / 0.5e-9, 0.0, 1.0)
+    fall = np.clip((phase - 0.5e-9 - flat_ns * 1e-9) / 0.5e-9, 0.0, 1.0)
+    columns[f"v(h{side})"] = VDD + (height - VDD) * (rise - fall)
+    columns[f"v(h{'n' if side == 'p' else 'p'})"] = np.zeros_like(time)
+    # both switches of the overshooting half off, as in the dead time
+    columns[f"v(gp{side})"] = np.full_like(time, VDD)
+    write_table(path, {name: columns[name] for name in bridge.NOV_COLUMNS})
+    return {name: columns[name] for name in bridge.NOV_COLUMNS}
+
+
+def test_stress_known_answer(tmp_path):
+    print("checking peak and time above 1.65 V of an output held 0.5 V past the rail for 2 ns a clock")
+    table = overshoot_table(tmp_path / "a.txt", "p", 2.0)
+    figures = bridge.stress_figures([("a.txt", table)], 0.0, 20e-9, 0.0, 1.65)
+    assert figures["mnp_vds_peak_v"] == pytest.approx(1.7, abs=1e-6)
+    assert figures["mnp_vgd_peak_v"] == pytest.approx(1.7, abs=1e-6)
+    assert figures["mpp_vds_peak_v"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["mpp_vgd_peak_v"] == pytest.approx(0.5, abs=1e-6)
+    # 2 ns flat and 0.05 ns of each edge above 1.65 V
+    assert figures["mnp_over_ns"] == pytest.approx(2.1, abs=0.01)
+    assert figures["mpp_over_ns"] == 0.0
+    assert figures["vds_peak_v"] == pytest.approx(1.7, abs=1e-6)
+    assert figures["over_ns_per_clock"] == pytest.approx(2.1, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_stress_worst_in_both_orders(tmp_path, order):
+    print(f"checking the worst run with runs in order {order}")
+    runs = [("a.txt", overshoot_table(tmp_path / "a.txt", "p", 1.0, height=1.68)),
+            ("b.txt", overshoot_table(tmp_path / "b.txt", "n", 3.0, height=1.8))]
+    figures = bridge.stress_figures([runs[index] for index in order], 0.0, 20e-9, 0.0, 1.65)
+    assert figures["mnn_vds_peak_v"] == pytest.approx(1.8, abs=1e-6)
+    assert figures["mnp_vds_peak_v"] == pytest.approx(1.68, abs=1e-6)
+    assert figures["vds_peak_v"] == pytest.approx(1.8, abs=1e-6)
+    assert figures["mnn_over_ns"] == pytest.approx(3.0 + 2 * 0.5 * 0.15 / 0.6, abs=0.01)
+    assert figures["mnp_over_ns"] == pytest.approx(1.0 + 2 * 0.5 * 0.03 / 0.48, abs=0.01)
+
+
+def test_time_above_clock_split():
+    print("checking that a pulse across a clock edge counts once in each clock")
+    time = np.linspace(0, 40e-9, 4001)
+    signal = np.where((time > 18e-9) & (time < 23e-9), 2.0, 0.0)
+    worst = bridge.worst_clock_above(time, signal, 1.65, 20e-9, 0.0)
+    assert worst == pytest.approx(3e-9, abs=0.05e-9)
+
+
+def test_nonpositive_clock_fails(tmp_path, capsys):
+    print("checking that a zero clock period fails")
+    synthetic_vth(tmp_path / "vth.txt")
+    synthetic_nov(tmp_path / "a.txt", 3.0, 3.0)
+    os.environ["SIGNOFF_DIR"] = str(tmp_path)
+    assert bridge.main(["nov", "a.txt", "--vth", "vth.txt", "--start", "5n", "--clock", "0"]) != 0

@@ -87,23 +87,35 @@ def test_integrator_loop_rising_from_zero(tmp_path):
     assert result["pm_deg"] == pytest.approx(margin, abs=0.5)
 
 
-@pytest.mark.parametrize("order", [("p1", "p2"), ("p2", "p1")])
-def test_worst_of_two_phases(tmp_path, order):
-    print(f"checking the worst case with phases in the order {order}")
+@pytest.mark.parametrize("order", [("p1_0", "p2_250"), ("p2_250", "p1_0")])
+def test_worst_of_two_cases(tmp_path, order):
+    print(f"checking the worst case with cases in the order {order}")
     weak = two_pole(FREQUENCY, 300, 1e5, 2e7)
     strong = two_pole(FREQUENCY, 3000, 1e5, 8e7)
     common_weak = two_pole(FREQUENCY, 30, 1e6, 1e7)
     common_strong = two_pole(FREQUENCY, 30, 1e6, 5e7)
-    write_case(tmp_path, "p1", weak, common_strong, np.full(FREQUENCY.size, 300 + 0j), FREQUENCY)
-    write_case(tmp_path, "p2", strong, common_weak, np.full(FREQUENCY.size, 3000 + 0j), FREQUENCY)
-    results = [loopgain.measure_case(str(tmp_path), case) for case in order]
+    write_case(tmp_path, "p1_0", weak, common_strong, np.full(FREQUENCY.size, 300 + 0j), FREQUENCY)
+    write_case(tmp_path, "p2_250", strong, common_weak, np.full(FREQUENCY.size, 3000 + 0j), FREQUENCY)
+    results = [(case, loopgain.measure_case(str(tmp_path), case)) for case in order]
     worst = loopgain.worst(results)
     weak_crossing, weak_margin = analytic_margin(300, 1e5, 2e7)
     strong_crossing, strong_margin = analytic_margin(3000, 1e5, 8e7)
-    assert worst["gain_db"] == pytest.approx(20 * np.log10(300), abs=0.01)
-    assert worst["ugb_mhz"] == pytest.approx(min(weak_crossing, strong_crossing) / 1e6, rel=0.01)
-    assert worst["pm_deg"] == pytest.approx(min(weak_margin, strong_margin), abs=0.5)
-    assert worst["cm_pm_deg"] == pytest.approx(analytic_margin(30, 1e6, 1e7)[1], abs=0.5)
+    assert worst["gain_db"] == (pytest.approx(20 * np.log10(300), abs=0.01), "p1_0")
+    assert worst["ugb_mhz"][0] == pytest.approx(min(weak_crossing, strong_crossing) / 1e6, rel=0.01)
+    assert worst["pm_deg"][0] == pytest.approx(min(weak_margin, strong_margin), abs=0.5)
+    assert worst["cm_pm_deg"] == (pytest.approx(analytic_margin(30, 1e6, 1e7)[1], abs=0.5), "p2_250")
+
+
+def test_default_cases_cover_every_offset():
+    print("checking that the default cases hold both phases at every output offset")
+    assert len(loopgain.CASES) == 10
+    assert {"p1_0", "p2_0", "p1_250", "p2_-250", "p1_-150", "p2_150"} <= set(loopgain.CASES)
+
+
+def test_no_cases_fail():
+    print("checking that an empty list of cases fails")
+    with pytest.raises(loopgain.MeasureError):
+        loopgain.worst([])
 
 
 def test_missing_file_fails(tmp_path, capsys):

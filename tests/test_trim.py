@@ -87,3 +87,20 @@ def test_tracking_error_picks_worst_in_either_order():
     assert tracking_error([(0.5, 0.45, 0.441), (-0.5, -0.45, -0.45)], 0.9) == pytest.approx((1.0, 0.5))
     with pytest.raises(MeasureError):
         tracking_error([], 0.9)
+
+
+def test_centred_target_known_answer():
+    print("checking the centred trim target on drifts of +1.12% and -0.44%")
+    from measure.trim import centred_target
+    assert centred_target(0.0112, -0.0044) == pytest.approx(1 / 1.0034, rel=1e-9)
+    assert centred_target(0.0, 0.0) == 1.0
+    # a swapped sign moves the target above 1
+    assert centred_target(-0.0112, 0.0044) > 1.0
+
+
+@pytest.mark.parametrize("drifts", [(float("nan"), 0.0), (0.5, 0.0), ("0.01", 0.0), (0.0, None)])
+def test_centred_target_garbled_fails(drifts):
+    print(f"checking that drifts {drifts} fail")
+    from measure.trim import centred_target
+    with pytest.raises(MeasureError):
+        centred_target(*drifts)

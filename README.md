@@ -117,7 +117,7 @@ them with estimated wire loads (the kit's `cparasitic`).
 | `bias` | 10 uA mirror into each analog block, VCM = VDD/2 |
 | `clkgen` | non-overlapping phases P1 (CLK low) and P2 (CLK high), early phases for bottom-plate switching, comparator strobe |
 | `guard` | power-on and missing-clock detector; holds state 0 and both integrators in reset until CLK runs, releases on a CLK edge |
-| `int1_core` | ota1, CI1 (8 pF a side) with reset, CS1 as two 0.5 pF halves a side, two RF arrays, the common-mode cancel network (2 x RF from a NOR of HP and HN) and 2 x RF to VSS |
+| `int1_core` | ota1, CI1 (8 pF a side) with reset, CS1 as two 0.5 pF halves a side, two RF arrays, the common-mode cancel network (2 x RF from a NOR of the bridge requests HPON and HNON) and 2 x RF to VSS |
 | `ota1` | two-stage fully differential op-amp, PMOS input, feedforward compensation, continuous-time CMFB |
 | `rf_array` | rppd trim array, seven binary segments with NMOS bypass switches |
 | `int2` | switched-capacitor integrator (CS2/CI2 = 1/4) on a folded-cascode OTA with switched-capacitor CMFB |
@@ -137,10 +137,11 @@ and 0 C, with resistors and capacitors at their matching corners).
 
 | Bench | Kind | What it runs |
 |:--|:--|:--|
-| `ota1_ac` | deck | int1_core as an integrator with real loads, both loops opened by double injection at its loop-break ports, switches held in each phase in turn; the worse phase's gain, unity-gain frequency, phase margin and CMFB margin |
+| `ota1_ac` | deck | int1_core as an integrator with real loads, summing nodes at the loop's level, both loops opened by double injection at its loop-break ports, switches held in each phase in turn, y1 held at 0, +-150 and +-250 mV a side; the worst case's gain, unity-gain frequency, phase margin and CMFB margin |
 | `ota2_ac` | deck | a bare ota2 with int2's capacitors and a real quantizer load, held in P1 and in P2; the smaller margin |
 | `cmp_offset` | deck | quant3 with auto-zero running and a slow ramp of y1; the worse comparator's trip-point error referred to u (40 fixed-seed samples at ss_hot and ss_cold) |
-| `bridge_nov` | deck | state_logic, nov_buf, hbridge and the receiver through every state change with the receiver current preset to +28, 0 and -28 mA; dead time between the power gates' threshold crossings, shoot-through from the model's channel currents, peak off-switch Vds |
+| `bridge_nov` | deck | state_logic, nov_buf, hbridge and the receiver through every state change with the receiver current preset to +28, 0 and -28 mA; dead time between the power gates' threshold crossings, shoot-through from the model's channel currents, each power device's peak Vds, Vgd and Vgs and its longest time above 1.65 V in a clock |
+| `track_budget` | deck | ota1 in resistive feedback and each side's RF, cancel pair, VSS pair and CS1 halves at the trim conditions and the corner, on 40 fixed-seed samples at ss_hot; gain error plus output offset from the loop's averaged DC balance after trim |
 | `bridge_ron` | deck | TEN forcing +1 and then -1 with 28 mA through the path |
 | `loop_dc` | command | the whole circuit: trim at 27 C and 1.2 V, then -1/2, 0 and +1/2 of full scale at the corner |
 | `power` | command | the whole circuit at tt without the receiver, worst of -1/2, 0 and +1/2 |
@@ -153,7 +154,8 @@ The trim takes two runs at code 64 (+1/2 and -1/2 of full scale, at 27 C and 1.2
 RF x CS1 / Ts is solved from the first integrator's charge balance over the two runs: each plain
 average is G x (VREF x D - (CI1/CS1) x dy1 / N), so the difference of the two removes the output offset
 and holds for any gain. Because the gain is proportional to RF, which is linear in the code, the code
-follows. A third run at the trim code, at +1/2 of full scale and the trim conditions, checks the trim
+follows. The target is 1/1.0034 rather than 1, which centres rf_array's drift from 27 C to 0 C
+(-0.42%) and to 85 C (+1.10%), so the gain error is the same at both ends of the temperature range. A third run at the trim code, at +1/2 of full scale and the trim conditions, checks the trim
 at every corner (`trim_check_err_pct`); at tt the +1/2 DC point is that run. Each averaged output is
 the mean over 8 windows of 16 clocks, each corrected by CI1/CS1 times the change of y1 across it,
 after 8 clocks of settling. The correction removes the first integrator's charge, and the mean over

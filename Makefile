@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # signoff runs the benches' scripts as python3, so the environment comes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff bench sim fullscale match checks method-check
+.PHONY: test unit signoff bench sim fullscale match checks method-check crossings
 
 # unit tests of the measurement code, then every sign-off configuration
 test: unit signoff
@@ -55,3 +55,17 @@ method-check: $(VENV)/ready
 	for corner in tt ss_hot ss_cold ff_cold; do \
 		signoff sim signoff/demure_bridge.toml method_check --corner $$corner || exit $$?; \
 	done
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+# Every bench runs even when one before it fails, and the target fails at the end. Three runs at a
+# time leave the rest of the machine to other jobs.
+CROSSINGS := ff_hot_low,ss_cold_high,ff_wcs,ss_bcs
+crossings: $(VENV)/ready
+	status=0; \
+	for bench in ota2_ac int2_step cmp_offset bridge_ron bridge_nov clkgen_timing state_logic_check guard_check bridge_power; do \
+		samples=; \
+		if [ $$bench = cmp_offset ]; then samples="--samples 5"; fi; \
+		echo "== crossings $$bench"; \
+		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) $$samples -j 3 --out build/crossings/$$bench || status=1; \
+	done; \
+	exit $$status

@@ -14,10 +14,12 @@ XMNCB VCN VCN VSS VSS sg13_lv_nmos w=0.7u l=8u ng=1
 XMNN VCP IB VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 XMPCB VCP VCP VDD VDD sg13_lv_pmos w=1u l=4u ng=1
 
-* input pair near VSS, 16 uA tail, wells tied to the common source
+* input pair near VSS, 16 uA tail, wells on VDD
+* The wells stay on VDD because the body effect lifts TAIL. With the wells on TAIL the pair kept
+* only 0.07 V across it at ff, 85 C and 1.08 V, and worked in triode.
 XMPT TAIL VBP VDD VDD sg13_lv_pmos w=16u l=1u ng=8
-XM1 F1 INP TAIL TAIL sg13_lv_pmos w=12u l=0.5u ng=4
-XM2 F2 INN TAIL TAIL sg13_lv_pmos w=12u l=0.5u ng=4
+XM1 F1 INP TAIL VDD sg13_lv_pmos w=12u l=0.5u ng=4
+XM2 F2 INN TAIL VDD sg13_lv_pmos w=12u l=0.5u ng=4
 
 * folding sinks, 14 uA each, 6 uA of it under common-mode control
 * Three of seven fingers on CMC keep the common-mode loop near 200 MHz, where it has margin.

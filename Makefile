@@ -36,9 +36,9 @@ bench: $(VENV)/ready
 sim: $(VENV)/ready
 	signoff sim signoff/demure_bridge.toml wave --corner tt
 
-# full-scale stream, +1 then -1, recorded outside CI
+# full-scale stream, +1 then -1, recorded outside CI, for example make fullscale CORNER=ss_hot
 fullscale: $(VENV)/ready
-	signoff sim signoff/demure_bridge.toml fullscale --corner tt
+	signoff sim signoff/demure_bridge.toml fullscale --corner $(CORNER)
 
 # ota1 offset and P/N mismatch on 40 fixed-seed samples at tt, outside CI
 match: $(VENV)/ready
@@ -62,7 +62,7 @@ method-check: $(VENV)/ready
 CROSSINGS := ff_hot_low,ss_cold_high,ff_wcs,ss_bcs
 crossings: $(VENV)/ready
 	status=0; \
-	for bench in ota2_ac int2_step cmp_offset bridge_ron bridge_nov clkgen_timing state_logic_check guard_check bridge_power; do \
+	for bench in ota1_ac ota2_ac int2_step cmp_offset bridge_ron bridge_nov clkgen_timing state_logic_check guard_check bridge_power; do \
 		samples=; \
 		if [ $$bench = cmp_offset ]; then samples="--samples 5"; fi; \
 		echo "== crossings $$bench"; \

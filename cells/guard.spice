@@ -3,8 +3,8 @@
 
 * clock detector
 * every CLK high phase dumps CPUMP (2 pF, emptied while CLK is low) into CSENSE (1 pF),
-* and RLEAK pulls SENSE back to VDD, so SENSE stays below 0.3 V while CLK runs and climbs past
-* the detector threshold about three periods after CLK stops (tau = 1 us)
+* and RLEAK pulls SENSE back to VDD, so SENSE sits at 0.22 V to 0.40 V while CLK runs and climbs
+* past the detector threshold about three periods after CLK stops (tau = 1 us)
 * CSENSE hangs from VDD and CLK rests low before it starts, so SENSE starts high at
 * power-up, which reads as no clock
 XICK CLKB CLK VDD VSS sg13g2_inv_1

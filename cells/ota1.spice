@@ -12,10 +12,11 @@ XMT1 T1 PB VDD VDD sg13_lv_pmos w=12u l=0.5u ng=3
 XMTF TF PB VDD VDD sg13_lv_pmos w=104u l=0.5u ng=26
 
 * stage 1
-* PMOS pair for the 0.33 V summing nodes, 90 um2 a device against offset and flicker noise
-* The loop carries ota1's offset to the output about three times over.
-XM1A XA INP T1 VDD sg13_lv_pmos w=120u l=0.75u ng=24
-XM1B XB INN T1 VDD sg13_lv_pmos w=120u l=0.75u ng=24
+* PMOS pair for the 0.33 V summing nodes, 150 um2 a device against offset and flicker noise
+* The loop carries ota1's offset to the output about three times over. The pair's input
+* capacitance costs bandwidth, 72 MHz at ss_hot with this width.
+XM1A XA INP T1 VDD sg13_lv_pmos w=200u l=0.75u ng=40
+XM1B XB INN T1 VDD sg13_lv_pmos w=200u l=0.75u ng=40
 * loads are diodes for common mode only, so stage 2 mirrors their current
 * L = 3 um and W/L = 4 keep their gm low and their area large, because their mismatch
 * was the largest part of the offset

@@ -135,10 +135,11 @@ marked *open* names the part of the work that will cover it and stands in ``sign
        cancel resistors and 2 x RF to VSS), and ``int1_match`` referred it through a divider gain of
        1.82 where the bent rppd devices give 1.69.
      - ``int1_match`` refers the offset through the divider gain that it simulates. ota1's input pair
-       and loads are larger (offset sigma 1.03 mV to 0.57 mV at ss_hot), and the trim target is
+       and loads are larger (offset sigma 1.03 mV to 0.49 mV at ss_hot), and the trim target is
        centred on RF's drift from 0 C to 85 C (design note on ota1's offset).
-     - ``track_budget`` row: worst of 40 samples at ss_hot, gain error plus offset, 0.90% against 1%;
-       one loop_dc run at ss_hot with the worst sample's offset (design note on ota1's offset).
+     - ``track_budget`` and ``track_budget_cold`` rows: worst of 40 samples, gain error plus offset,
+       0.81% at ss_hot and 0.96% at ss_cold against 1%; loop_dc at ss_hot and ss_cold with the worst
+       sample's offset (design note on ota1's offset).
    * - RV3
      - high
      - ``ota1_ac`` held the summing nodes at VDD/4 and y1 at zero, but the loop runs them at 0.33 to
@@ -147,8 +148,9 @@ marked *open* names the part of the work that will cover it and stands in ``sign
      - ``ota1_ac`` lifts the summing nodes to the loop's level and holds y1 at 0, +-150 and +-250 mV a
        side, and prints the worst case. ota1's outputs sit at a third of VDD, between the feedforward
        pair's and stage 2's limits (design note on ota1's output swing).
-     - ``ota1_ac`` rows at every corner (worst gain 52.3 dB at ss_hot); recorded runs at 1.32 V and
-       85 C on ff (50.9 dB) and tt (54.4 dB) transistors.
+     - ``ota1_ac`` rows at every corner (worst gain 53.3 dB at ss_hot); recorded runs at 1.32 V and
+       85 C on ff (51.9 dB) and tt (55.4 dB) transistors, and at the crossings, where the +-250 mV
+       case at 1.08 V, 85 C and bcs passives is *open* (design note on the crossings).
    * - RV4
      - medium
      - The trim's charge correction assumed a loop gain of 1, but the runs at the reference code have

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, load_headed
 
 NOV_COLUMNS = ["time", "v(hpon)", "v(hnon)", "v(gpp)", "v(gnp)", "v(gpn)", "v(gnn)",
                "v(hp)", "v(hn)", "v(pvdd)", "idpp", "idnp", "idpn", "idnn"]
@@ -17,14 +17,7 @@ GATES = ["v(gpp)", "v(gnp)", "v(gpn)", "v(gnn)"]
 
 def read_table(path, columns, min_rows=2):
     """Read a wrdata file written with wr_vecnames and wr_singlescale."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: unreadable numbers ({error})") from None
+    header, data = load_headed(path)
     missing = [name for name in columns if name not in header]
     if missing:
         raise MeasureError(f"{path}: missing columns {', '.join(missing)}")

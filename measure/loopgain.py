@@ -6,19 +6,12 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, load_headed
 
 
 def read_wrdata(path):
     """Return frequency and a dict of complex vectors from an ngspice wrdata file."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            rows = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: unreadable data ({error})") from None
+    header, rows = load_headed(path)
     if len(header) < 3 or header[0] != "frequency" or (len(header) - 1) % 2:
         raise MeasureError(f"{path}: header is not 'frequency' and complex columns")
     if rows.shape[0] < 2 or rows.shape[1] != len(header):

@@ -2,7 +2,9 @@ Full-scale stream at tt
 =======================
 
 ``make fullscale`` holds the stream at +1 for 200 clocks and then at -1 for 200 clocks, on the whole
-circuit (schematic) at tt with the trim code at 54. It was run once, outside CI.
+circuit (schematic). The run below was made at tt with the trim code at 54, before the target used a
+trim of its own and before ota1's output common mode moved to a third of VDD. It was run once,
+outside CI. The target now trims at the corner's process first, as loop_dc does.
 
 .. list-table::
    :header-rows: 1

@@ -9,8 +9,9 @@ drift after trim adds 0.56% at ss_hot, past the 1% tracking limit.
 The track_budget bench
 ----------------------
 
-``track_budget`` holds the case as a row of the project's configuration: the worst of 40 fixed-seed
-samples at ss_hot must keep gain error plus output offset within 1% of full scale. Each sample
+``track_budget`` holds the case as two rows of the project's configuration: the worst of 40
+fixed-seed samples must keep gain error plus output offset within 1% of full scale at ss_hot
+(``track_budget``) and at ss_cold (``track_budget_cold``). Each sample
 simulates ota1 with resistive feedback at the loop's summing-node level and output common mode, and
 each side's RF, cancel pair, VSS pair (code 64) and CS1 halves, at the trim conditions and at the
 corner. ``measure.track_budget`` solves the loop's averaged DC balance at each summing node from
@@ -24,7 +25,7 @@ Fix
 
 Two changes were combined, because neither holds the row alone:
 
-- ota1's larger devices: the input pair at 120/0.75 um (90 um2 a device), the first-stage loads at
+- ota1's larger devices: the input pair at 200/0.75 um (150 um2 a device), the first-stage loads at
   12/3 um (W/L = 4, so their gm stays low against the pair's), and the cross-coupled pair at
   0.4/3 um. The loads' mismatch was the largest part of the offset. The loads' gate capacitance
   needed their rhigh halved to 250 kohm to hold the CMFB margin at ss_cold.
@@ -35,65 +36,49 @@ Two changes were combined, because neither holds the row alone:
 
 Chopping or auto-zeroing ota1 was not taken. It needs clocked switches at ota1's inputs and outputs
 inside the continuous-time RF path and would reopen the first integrator's loop dynamics, while the
-larger devices cost only input capacitance, which ota1_ac shows the bandwidth can carry (79 MHz at
+larger devices cost only input capacitance, which ota1_ac shows the bandwidth can carry (72 MHz at
 ss_hot). The noise gain was not lowered, because the cancel and VSS pairs set the summing nodes'
 common mode.
 
-Results of ``signoff sim signoff/demure_bridge.toml track_budget --corner ss_hot`` (40 samples,
-schematic):
+Results of ``signoff sim signoff/demure_bridge.toml track_budget`` (40 samples a corner, schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - ota1
-     - Offset sigma
-     - Worst, centred trim
-     - Worst, trim to 1
+     - Offset sigma at ss_hot
+     - Worst at ss_hot, centred trim
+     - Worst at ss_cold, centred trim
+     - Worst at ss_hot, trim to 1
    * - landed devices
      - 1.03 mV
      - 1.26%
+     - 1.36%
      - 1.48%
-   * - larger devices
+   * - input pair at 120 um
      - 0.57 mV
      - 0.90%
+     - 1.04%
      - 1.12%
+   * - input pair at 200 um (kept)
+     - 0.49 mV
+     - 0.81%
+     - 0.96%
+     - 1.04%
 
-The worst sample is sample 6 in both, with +1.57 mV of offset after the change.
+The pair at 120 um held ss_hot but not ss_cold, where the slow corner's trim code (3, with 0.44% of
+gain a code) rounds 0.22% low and adds to RF's drift at 0 C. Larger first-stage loads (16/4 um) were
+also tried with the 120 um pair. They cost 3.6 dB of gain at ss_hot, and ota1_ac at ss_cold found a
+loop gain without a unity crossing, so the loads stayed at 12/3 um. The worst sample is sample 6 in every case, with +1.32 mV of offset at ss_hot and
++1.40 mV at ss_cold after the change.
 
 Whole loop on the worst sample
 ------------------------------
 
 ngspice draws mismatch in netlist order, so the loop deck's sample 6 is not track_budget's sample 6.
-The loop run therefore carries sample 6's offset as a source of -1.573 mV in series with ota1's
-positive input, in a copy of int1_core (so that V(SN) - V(SP) = +1.573 mV holds y1 still), and runs
-loop_dc at ss_hot against the same deck without it. The P/N mismatch of sample 6's networks is not in
-that run.
+The loop runs therefore carry sample 6's offset as a source in series with ota1's positive input, in
+a copy of int1_core, of -1.322 mV at ss_hot and -1.399 mV at ss_cold (so that V(SN) - V(SP) equals
+the sample's offset while y1 holds still), and run loop_dc at the corner. The P/N mismatch of sample
+6's networks is not in those runs. The runs without the source are those of CI.
 
-Both runs were made with ``signoff sim signoff/demure_bridge.toml loop_dc --corner ss_hot`` on the
-schematic, the second on the copy with the source:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - trim_code
-     - out_minus_half_mv
-     - out_zero_mv
-     - out_plus_half_mv
-     - track_err_pct
-   * - no offset
-     - 3
-     - -453.05
-     - 0.00
-     - +453.05
-     - 0.339
-   * - sample 6's offset, +1.573 mV
-     - 3
-     - -457.87
-     - -4.58
-     - +448.09
-     - 0.875
-
-The loop carries the offset to the output 2.91 times, where the DC balance of track_budget gives
-2 + G, about 3.0, and it holds the tracking row at 0.875% of full scale. track_budget reads 0.90% for
-the whole of sample 6, whose network mismatch adds a little to its offset.
+LOOP_PLACEHOLDER

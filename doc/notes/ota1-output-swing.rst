@@ -28,7 +28,7 @@ third of VDD was kept. y1's common mode moves from VDD/2 to 0.36 V to 0.44 V ove
 int2 samples through CS2 and the quantizer through its input capacitors.
 
 With this and the larger devices against offset (design note on ota1's offset), ota1_ac reads, on the
-schematic, the worst over the ten cases:
+schematic, the worst over the ten cases (``make bench BENCH=ota1_ac`` at each corner):
 
 .. list-table::
    :header-rows: 1
@@ -38,47 +38,45 @@ schematic, the worst over the ten cases:
      - ugb_mhz
      - pm_deg
      - cm_pm_deg
-     - Worst gain case
    * - tt
-     - 58.2
-     - 103.7
-     - 77.1
-     - 66.1
-     - y1 +-250 mV
+     - 59.3
+     - 95.0
+     - 70.4
+     - 66.2
    * - ss_hot
-     - 52.3
-     - 79.0
-     - 79.9
-     - 74.9
-     - y1 +-250 mV
+     - 53.3
+     - 72.1
+     - 75.5
+     - 77.3
    * - ss_cold
-     - 60.4
-     - 99.5
-     - 77.1
-     - 58.6
-     - y1 +-250 mV
+     - 61.6
+     - 90.4
+     - 71.8
+     - 61.7
    * - ff_cold
-     - 60.2
-     - 124.0
-     - 73.2
-     - 65.2
-     - y1 +-250 mV
+     - 61.5
+     - 113.6
+     - 65.5
+     - 67.3
    * - ff, 1.32 V, 85 C, bcs passives
-     - 50.9
-     - 95.8
-     - 76.9
-     - 81.8
-     - y1 +-250 mV
+     - 51.9
+     - 88.1
+     - 70.6
+     - 83.1
    * - tt, 1.32 V, 85 C
-     - 54.4
-     - 94.8
-     - 78.3
-     - 74.4
-     - y1 +-250 mV
+     - 55.4
+     - 87.1
+     - 72.2
+     - 76.4
 
-The last two rows are recorded runs outside the locked corners::
+The worst gain comes from the cases with y1 at 250 mV a side under every condition. The last two rows are recorded runs outside the locked corners::
 
    signoff sim signoff/demure_bridge.toml ota1_ac --corner ff_cold,tt --at vdd=1.32 --at temp=85
 
-At ff, 1.32 V and 85 C with y1 at 250 mV a side, stage 2's NMOS on the low side sits at 164 mV of
-Vds against a Vdsat of 216 mV, and that case keeps 0.9 dB above the 50 dB row.
+At ff, 1.32 V and 85 C with y1 at 250 mV a side, stage 2's NMOS on the low side is the nearer
+limit, and that case keeps 1.9 dB above the 50 dB row.
+
+The CMFB loop gain at DC falls with the swing: from 9 to 11 dB with y1 at zero to 0.3 dB at
+ss_hot and 0.4 dB at ff, 1.32 V and 85 C with y1 at 250 mV a side. ``cm_pm_deg`` reads the margin only
+where that loop gain crosses 1, so it does not show this. The output common mode is then held
+loosely during the full-scale step alone.

@@ -80,8 +80,9 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 |:--|:--|
 | `make test` | the test command: unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
 | `make sim` | the whole circuit at tt on a 20 kHz sine at -6 dBFS, written to `doc/waves_tt.png` |
-| `make fullscale` | the full-scale stream (+1 for 200 clocks, then -1) at tt, outside CI |
+| `make fullscale CORNER=ss_hot` | the full-scale stream (+1 for 200 clocks, then -1) at one corner (tt by default) after a trim at that corner's process, outside CI |
 | `make checks` | block checks at tt: clock phases, state logic, guard, int2 step, bridge drive power |
+| `make crossings` | each block's shortest bench at the four crossings of the specification's ranges in `benches/crossings.toml`, outside CI |
 | `make match` | ota1's offset and the P/N mismatch of RF, the cancel resistors and CS1 on 40 fixed-seed samples at tt, outside CI |
 | `make method-check` | every loop run of CI at each corner, the same runs with 0.1 fF on every node of one block, and the half-scale runs at tt and ss_hot at reltol = 1e-5, outside CI |
 

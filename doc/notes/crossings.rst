@@ -275,7 +275,12 @@ The CMFB loop gain at DC falls with the swing, from 8 to 11 dB at y1 = 0 to -2.5
 Full-scale stream at ss_hot
 ---------------------------
 
-FULLSCALE_PLACEHOLDER
+int1_match and the whole-loop benches (loop_dc, power, wave and method_check) were not run at the
+crossings. The full-scale stream at ss_hot, the corner with the least ota1 gain and the largest trim,
+was started with ``make fullscale CORNER=ss_hot`` on the schematic of commit 8462465. Its trim runs
+finished (code 3), but the 400-clock stream did not finish within the bench's 90 minutes while
+other loop runs shared the machine, and signoff stopped it with no result. The bench now allows 180
+minutes. The full-scale stream at ss_hot has no result yet and stays open in ``signoff/pending``.
 
 ota2's input pair at ff_hot_low
 -------------------------------

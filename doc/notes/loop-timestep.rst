@@ -74,6 +74,45 @@ the bridge outputs up to 15 mV apart at the edges), but every averaged output an
 agreed with its deck to the third decimal of a millivolt or a milliwatt. Gear at reltol = 1e-5 moved
 the half-scale outputs by 4 uV at most.
 
+The check was run again after ota1's output common mode, its larger devices, the cancel NOR's inputs
+and ota2's wells had changed every loop deck. It ran on a copy of the tree of commit 8462465, two
+corners at a time (up to 8 runs and the full-scale stream sharing the machine). All 56 runs
+finished, and none stopped:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runs
+     - Trim code
+     - Largest change, perturbed against CI's deck
+     - Change at reltol = 1e-5 (+1/2 and -1/2)
+     - CPU time a run
+   * - tt
+     - 18
+     - 51
+     - below 1 uV and 1 uW
+     - 1 uV (0.0001% of full scale)
+     - 292 to 410 s; 622 to 647 s at 1e-5
+   * - ss_hot
+     - 14
+     - 3
+     - below 1 uV
+     - 6 uV (0.0007% of full scale)
+     - 331 to 418 s; 616 to 618 s at 1e-5
+   * - ss_cold
+     - 12
+     - 3
+     - below 1 uV
+     - not run
+     - 340 to 411 s
+   * - ff_cold
+     - 12
+     - 116
+     - below 1 uV
+     - not run
+     - 308 to 412 s
+
 This shows that the chosen settings ran every deck of CI, and those decks perturbed, without a stop.
 It does not show why Gear at the default reltol fails at the clock edges. That cause has not been
 found.

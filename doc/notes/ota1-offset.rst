@@ -81,4 +81,45 @@ a copy of int1_core, of -1.322 mV at ss_hot and -1.399 mV at ss_cold (so that V(
 the sample's offset while y1 holds still), and run loop_dc at the corner. The P/N mismatch of sample
 6's networks is not in those runs. The runs without the source are those of CI.
 
-LOOP_PLACEHOLDER
+Both were run with ``signoff sim signoff/demure_bridge.toml loop_dc --corner CORNER`` on the
+schematic, on the copy with the source, and the runs without it come from the CI run named in the
+README:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - trim_code
+     - out_minus_half_mv
+     - out_zero_mv
+     - out_plus_half_mv
+     - track_err_pct
+   * - ss_hot, no offset
+     - 3
+     - -453.01
+     - 0.00
+     - +453.01
+     - 0.334
+   * - ss_hot, +1.322 mV
+     - 3
+     - -456.82
+     - -3.95
+     - +449.01
+     - 0.757
+   * - ss_cold, no offset
+     - 3
+     - -445.71
+     - 0.00
+     - +445.71
+     - 0.477
+   * - ss_cold, +1.399 mV
+     - 3
+     - -450.05
+     - -4.34
+     - +441.71
+     - 0.921
+
+The loop carries the offset to the output 2.99 times at ss_hot and 3.10 times at ss_cold, where the
+DC balance of track_budget gives 2 + G, about 3.0, and it holds the tracking row at 0.76% and 0.92%
+of full scale. track_budget reads 0.81% and 0.96% for the whole of sample 6, whose network mismatch
+adds a little to its offset.

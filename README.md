@@ -29,41 +29,49 @@ amplifier with digital input" (section III.1, the analog sigma-delta modulator).
 ## Results
 
 Every figure below comes from the schematic (transistor level, with junction areas and estimated
-wire loads) in the `.ci/run` of 2026-12-22 on a clean clone of commit dc44380, at the four locked
-corners. That run took 21 minutes 49 seconds on this machine's 8 cores and 167 minutes of CPU time.
+wire loads) in the `.ci/run` of 2026-12-23 on a clean clone of commit 8462465, at the four locked
+corners. That run took 37 minutes 35 seconds on this machine's 8 cores while up to nine other
+simulation threads shared them, so it says little of CI's own time. The last run on an otherwise idle
+machine, on 2026-12-22 on commit 70722eb, took 21 minutes 52 seconds, when ota1_ac held two cases
+where it now holds ten and no row had mismatch samples of its own.
 `signoff/demure_bridge.toml` and `signoff/int1_core.toml` both ended SIGNOFF OPEN, with every failing
 item in `signoff/pending`. No layout is drawn yet, so no figure comes from an extracted netlist, and
 no figure comes from the model, which is not built yet.
 
 | Row | Limit | Worst | Where | Status |
 |:--|:--|:--|:--|:--|
-| track_typ: DC tracking after trim at tt | at most 1% of full scale | 0.058% | tt | met |
-| track: DC tracking after trim, every corner | at most 1% of full scale | 0.555% | ss_hot | met |
-| ota1_gain | at least 50 dB | 58.2 dB | ss_hot | met on the schematic; extraction open |
-| ota1_ugb, with the integrator load | at least 60 MHz | 98.3 MHz | ss_hot | met on the schematic; extraction open |
-| ota1_pm, with the integrator load | at least 55 degrees | 79.5 degrees | ff_cold | met on the schematic; extraction open |
-| ota1_cm_pm | at least 45 degrees | 60.8 degrees | ss_cold | met |
-| ota2_pm, worse of both phases | at least 55 degrees | 91.3 degrees | ff_cold | met |
-| ota2_cm_pm | at least 45 degrees | 92.3 degrees | ff_cold | met |
+| track_typ: DC tracking after trim at tt | at most 1% of full scale | 0.255% | tt | met |
+| track: DC tracking after trim, every corner | at most 1% of full scale | 0.477% | ss_cold | met |
+| ota1_gain, y1 at 0, +-150 and +-250 mV a side | at least 50 dB | 53.3 dB | ss_hot | met on the schematic; extraction open |
+| ota1_ugb, with the integrator load | at least 60 MHz | 72.1 MHz | ss_hot | met on the schematic; extraction open |
+| ota1_pm, with the integrator load | at least 55 degrees | 65.5 degrees | ff_cold | met on the schematic; extraction open |
+| ota1_cm_pm | at least 45 degrees | 61.7 degrees | ss_cold | met |
+| ota2_pm, worse of both phases | at least 55 degrees | 91.2 degrees | ff_cold | met |
+| ota2_cm_pm | at least 45 degrees | 92.3 degrees | ss_cold | met |
 | cmp_offset, 40 samples | at most 15 mV | 5 mV | ss_cold, sample 40 | met |
 | nov_dead | at least 1 ns | 1.42 ns | ff_cold | met |
 | nov_shoot | at most 100 uA | 3.3 uA | ff_cold | met |
 | bridge_r | at most 2 ohm | 1.39 ohm | ss_hot | met |
-| power at tt | at most 1.6 mW | 0.724 mW | tt, -1/2 of full scale | met |
+| power at tt | at most 1.6 mW | 0.716 mW | tt, -1/2 of full scale | met |
+| track_budget, 40 samples, own row | at most 1% of full scale | 0.81% | ss_hot, sample 6 | met |
+| track_budget_cold, 40 samples, own row | at most 1% of full scale | 0.96% | ss_cold, sample 6 | met |
 | model_agree | at most 0.5% of full scale | none | | open: no model yet |
 | sndr at -6 dBFS, on the model | at least 70 dB | none | | open: no model yet |
 | dr (stretch), on the model | at least 80 dB | none | | open: no model yet |
 | qsum bench, reset test, route, setup and hold slack | 0 failures, 0 unknowns, 0 violations, no negative slack | none | | open: not built |
 
-Other figures of the same run: the loop gain at the reference code reads 1.042 at tt, 1.261 at ss and
-0.844 at ff, so the trim lands on code 52 at tt, 4 at ss and 117 at ff. The trim check reads -0.058%
-of full scale at tt, -0.056% at ss and -0.053% at ff. The summing nodes sit at 343 to 357 mV at tt,
-303 to 332 mV at ss and 371 to 375 mV at ff for every input. The tracking error at ss_hot (0.55%) is
-the rise of rppd from 27 C to 85 C after trim. It is 0.22% at ss_cold and 0.19% at ff_cold. No loop
-run stopped. bridge_nov reads a peak off-switch Vds of 1.70 to 1.84 V, above the kit's 1.5 V, which is
-open. The full-scale stream at tt
-(run once, outside CI) is recorded in the design note on the full-scale stream, and the waveforms of
-`make sim` follow.
+Other figures of the same run: the loop gain at the reference code reads 1.042 at tt, 1.260 at ss and
+0.845 at ff, so the trim lands on code 51 at tt, 3 at ss and 116 at ff. The trim target is 1/1.0034
+(see Verification), and the trim check reads -0.086% of full scale against it at tt, -0.115% at ss
+and -0.086% at ff. The summing nodes sit at 340 to 352 mV at tt, 301 to 331 mV at ss and 370 to
+371 mV at ff for every input. The tracking error is RF's drift from 27 C after the centred trim and
+the trim's rounding: 0.26% at tt, 0.33% at ss_hot, 0.48% at ss_cold and 0.41% at ff_cold. No loop
+run stopped. bridge_nov reads a peak Vds of 1.70 to 1.84 V and a peak Vgd of 1.64 to 1.80 V on the
+power devices, above the kit's 1.65 V rating for up to 2.2 ns a clock, which is open (design note on
+overstress). ota1's offset on 40 samples and the loop runs on the worst sample are in the design note
+on ota1's offset, the block benches at the crossings of the specification's ranges in the design note
+on the crossings, and the full-scale stream at tt (run once, outside CI) in the design note on the
+full-scale stream. The waveforms of `make sim` follow.
 
 ![Whole circuit at tt on half a period of a -6 dBFS sine](doc/waves_tt.png)
 
@@ -169,8 +177,9 @@ Every loop run uses Gear integration at reltol = 1e-4 and no other method. A run
 every loop deck of CI at each corner, on the same decks with 0.1 fF on every node of one block, and
 against Gear at reltol = 1e-5 (design note on loop transients stopping).
 
-A loop run of 32 clocks after the 1.25 us supply ramp took 283 to 360 s of CPU time in the CI run
-above, with eight runs sharing the machine, which is about 11 s a clock. The kit's PSP model costs
+A loop run of 32 clocks after the 1.25 us supply ramp took 310 to 438 s of CPU time in the CI run
+above, with more runs than cores sharing the machine, which is about 13 s a clock (283 to 360 s in
+the run of 2026-12-22). The kit's PSP model costs
 about 10 us a device for each Newton iteration, and the circuit holds about 660 transistors and 165
 resistors and capacitors. loop_dc runs five loop transients at tt and six at each other corner (two,
 then three or four in parallel), and power runs three at tt, so the runs are kept short and the

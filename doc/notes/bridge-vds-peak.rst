@@ -15,11 +15,12 @@ delay on both edges, so the charge that it carries in a clock is unchanged.
 Cause
 -----
 
-The dead-time row asks for at least 1 ns between the gates' threshold crossings. The output reaches
-the far rail a fraction of a nanosecond after the leaving gate's crossing, so for most of the dead
-time the off switch's channel, conducting in reverse with its gate at the rail, carries the 28 mA.
-It clamps the output 0.45 V to 0.55 V past the rail. A turn-on that starts as the output passes the
-rail cannot help, because the entering switch may not cross its threshold before the 1 ns is over.
+The dead-time row asks for at least 1 ns between the gates' threshold crossings. Once the leaving
+switch is off, the receiver's current carries the output past the far rail, and until the entering
+gate crosses its threshold the off switch's channel, conducting in reverse with its gate at the
+rail, carries the 28 mA. The peaks put the output 0.52 V (ff_cold) to 0.67 V (ss_cold) past the
+rail. A turn-on that starts as the output passes the rail cannot help, because the entering switch
+may not cross its threshold before the 1 ns is over.
 
 Attempts
 --------

@@ -226,8 +226,8 @@ These figures meet every row, but they differ from the locked corners:
   bridge_power's output figure is also about twice that of the other crossings.
 - At 1.08 V and 85 C with bcs passives (ff_hot_low and ss_bcs) the guard releases on the third CLK
   edge instead of the second, and SENSE reaches 0.39 V while CLK runs (sense_run also reads 0.40 V at
-  ff_cold). The guard's cell gave 0.3 V and now gives the range that these runs read. CLKOK stayed at VDD throughout, read by a
-  copy of the guard_check deck that measures the extremes of SENSE and CLKOK from 2 us to 3.99 us.
+  ff_cold). The guard's cell gave 0.3 V and now gives the range that these runs read. CLKOK stayed
+  at VDD throughout, read by a copy of the guard_check deck that measures the extremes of SENSE and CLKOK from 2 us to 3.99 us.
 - The dead time at ss_bcs is 2.35 ns against 2.87 ns at ss_hot, because the RC delay of the
   non-overlap buffer follows its passives.
 
@@ -263,8 +263,7 @@ At 1.08 V and 85 C with bcs passives the window between the two saturation limit
 is narrower than 0.5 V. At ff_hot_low with y1 at 250 mV a side, the feedforward PMOS on the high side
 held 159 mV of Vds against a Vdsat of 182 mV, and stage 2's NMOS on the low side 126 mV against
 212 mV (operating point of the same case with the input pair at 120 um, whose output stage is the
-same). Both sides then lose gain, and the CMFB loop, which sees both outputs' conductance, loses
-its gain too. The cases at 0 and +-150 mV, which cover the loop at -6 dBFS, meet every row at both
+same). Both sides then lose gain, and the CMFB loop gain falls with it. The cases at 0 and +-150 mV, which cover the loop at -6 dBFS, meet every row at both
 crossings. The +-250 mV case stands for the full-scale step and stays listed in
 ``signoff/pending``, because a wider window needs a common-mode target that does not follow VDD and
 a new reference for it.
@@ -277,7 +276,7 @@ Full-scale stream at ss_hot
 
 int1_match and the whole-loop benches (loop_dc, power, wave and method_check) were not run at the
 crossings. The full-scale stream at ss_hot, the corner with the least ota1 gain and the largest trim,
-was started with ``make fullscale CORNER=ss_hot`` on the schematic of commit 8462465. Its trim runs
+was started with ``make fullscale CORNER=ss_hot`` on the schematic, with the cells of commit 8462465. Its trim runs
 finished (code 3), but the 400-clock stream did not finish within the bench's 90 minutes while
 other loop runs shared the machine, and signoff stopped it with no result. The bench now allows 180
 minutes. The full-scale stream at ss_hot has no result yet and stays open in ``signoff/pending``.

@@ -27,8 +27,9 @@ Two changes were combined, because neither holds the row alone:
 
 - ota1's larger devices: the input pair at 200/0.75 um (150 um2 a device), the first-stage loads at
   12/3 um (W/L = 4, so their gm stays low against the pair's), and the cross-coupled pair at
-  0.4/3 um. The loads' mismatch was the largest part of the offset. The loads' gate capacitance
-  needed their rhigh halved to 250 kohm to hold the CMFB margin at ss_cold.
+  0.4/3 um. The loads' threshold mismatch reaches the input scaled by their gm over the pair's, so
+  they grow with the pair. Their rhigh was halved to 250 kohm against their larger gate
+  capacitance, and the CMFB margin is 61.7 degrees at ss_cold in CI.
 - A trim target centred on RF's drift. rf_array at code 64 drifts +1.10% from 27 C to 85 C and
   -0.42% to 0 C (``track_budget`` at tt), so the trim sets the gain to 1/1.0034 at 27 C and leaves
   0.38% of full scale at both temperature ends in place of 0.55% at 85 C. loop_dc trims to the same

@@ -24,7 +24,7 @@ Fix
 A 370 kohm rhigh (XRSU) from the CMFB sense node to VDD moves the outputs to a third of VDD while the
 sense node still sits at VCM, which centres the swing between the two limits. Values were compared
 at 0.30, 0.33 and 0.35 of VDD. The lowest favoured ff at 85 C and 1.32 V, the highest ss_hot, and a
-third of VDD was kept. y1's common mode moves from VDD/2 to 0.36 V to 0.44 V over the corners, which
+third of VDD was kept. y1's common mode moves from VDD/2 to about 0.36 V to 0.44 V over the corners, which
 int2 samples through CS2 and the quantizer through its input capacitors.
 
 With this and the larger devices against offset (design note on ota1's offset), ota1_ac reads, on the

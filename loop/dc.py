@@ -10,13 +10,12 @@ import numpy as np
 from loop.run import FULL_SCALE, PERIOD, Run, codes_for, edge_time, run_bench, simulate
 from measure import MeasureError
 from measure.average import sliding_corrected, sliding_windows, window_average
-from measure.trim import TRIM_TARGET, balance_gain, tracking_error, trim_code
+from measure.trim import REFERENCE_CODE, TRIM_TARGET, balance_gain, tracking_error, trim_code
 
 SETTLE = 8
 WINDOW = 16
 STARTS = 8
 CLOCKS = SETTLE + STARTS + WINDOW
-REFERENCE_CODE = 64
 INTEGRATOR_RATIO = 8.0
 LEVELS = [-0.5, 0.0, 0.5]
 TRIM_LEVEL = 0.5

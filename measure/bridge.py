@@ -172,15 +172,16 @@ def stress_figures(tables, start, clock, phase, rating):
     """Peak |Vds|, |Vgd| and |Vgs| of every power device, and the worst clock's time above the rating.
 
     The drivers' last stages see each power gate against VDD and ground, so their peak and
-    time above the rating come from the gate nodes.
+    time above the rating come from the gate nodes. The bench drives VDD and PVDD with one
+    waveform, so PVDD stands for VDD here.
     """
     figures = {}
     for name, table in tables:
         keep = window(name, table, start)
         time = table["time"][keep]
-        vdd = table["v(pvdd)"][keep]
+        pvdd = table["v(pvdd)"][keep]
         groups = device_stress(table, keep)
-        groups["driver"] = tuple(np.maximum(np.abs(vdd - table[gate][keep]), np.abs(table[gate][keep]))
+        groups["driver"] = tuple(np.maximum(np.abs(pvdd - table[gate][keep]), np.abs(table[gate][keep]))
                                  for gate in GATES)
         for device, parts in groups.items():
             found = {"peak_v": float(max(np.max(part) for part in parts)),

@@ -1,16 +1,16 @@
 """Tracking error of the first integrator from its DC networks and ota1's offset."""
 
 import argparse
+import copy
 import os
 import sys
 
 import numpy as np
 
 from measure import MeasureError, load_headed
-from measure.trim import TRIM_TARGET, rf_ratio, tracking_error, trim_code
+from measure.trim import REFERENCE_CODE, TRIM_TARGET, rf_ratio, tracking_error, trim_code
 
 CLOCK = 6.4e6
-REFERENCE_CODE = 64
 LEVELS = (-0.5, 0.0, 0.5)
 NETWORK = ("vsup", "vsum", "vref", "offset", "fp_lo", "fp_hi", "fn_lo", "fn_hi",
            "cp_lo", "cp_hi", "cn_lo", "cn_hi", "gp", "gn")
@@ -51,11 +51,10 @@ class Side:
 
     def scaled(self, factor):
         """The same side with every rf_array conductance multiplied by factor."""
-        copy = object.__new__(Side)
-        copy.__dict__.update(vars(self))
+        scaled = copy.copy(self)
         for name in ("rf_high", "rf_low", "cancel_high", "cancel_low", "ground"):
-            setattr(copy, name, getattr(self, name) * factor)
-        return copy
+            setattr(scaled, name, getattr(self, name) * factor)
+        return scaled
 
 
 def sampled_to_ground(side, level, plus_side):

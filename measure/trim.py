@@ -5,6 +5,8 @@ import math
 from measure.average import MeasureError
 
 CODES = 127
+# code of the trim runs, at which the loop gain is measured
+REFERENCE_CODE = 64
 BASE = 0.78
 SPAN = 0.44
 

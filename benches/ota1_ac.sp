@@ -1,39 +1,47 @@
 ota1 loop gain in the first integrator
-.include ../cells/int1_core.spice
 
 .param ph=2 kv=1 ki=0 kcv=0 kci=0 side_mv=0
 * summing-node level of the running loop, (VDD/2 + VREF/2) / 3
 .param vsum={(vdd/2 + vref/2)/3}
 
 * supplies and bias
+* The bias cell's devices that feed IB1 and VCM, placed in the bench, so that the drawn
+* core is the only cell under test: the 10 uA reference, its mirror and the VDD/2 divider
 VDD vdd 0 {vdd}
 IREF vdd ibias 10u
-XBIAS ibias ib1 ib2 ib3 vcm vdd 0 bias
-XL2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XL3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u ng=1
+XMNREF ibias ibias 0 0 sg13_lv_nmos w=8u l=2u ng=4
+XMNPD pd ibias 0 0 sg13_lv_nmos w=8u l=2u ng=4
+XMPPD pd pd vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+XMP1 ib1 pd vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+XRTOP vdd vcm 0 rhigh w=0.5u l=80u
+XRBOT vcm 0 0 rhigh w=0.5u l=80u
+XCVCM vcm 0 cap_cmim w=20u l=20u
 VREFS vrefs 0 {vref}
 RREF vrefs vref 20
 
 * phases held static, ph selects phase 1 or phase 2
+* The core's gate drive is held through 200 ohm at the levels that int1's decode gives for
+* code 0 (RPA and RNA follow P1B, GPB and GNB follow P1, RPB and RNB high, GPA and GNA low),
+* no reset, and CX high, as with both bridge requests low at state 0.
 VP1 p1s 0 {vdd*(2-ph)}
 VP1B p1bs 0 {vdd*(ph-1)}
 VP2 p2s 0 {vdd*(ph-1)}
 VP2B p2bs 0 {vdd*(2-ph)}
-RP1 p1s p1 200
+VHI hi 0 {vdd}
 RP1E p1s p1e 200
-RP1B p1bs p1b 200
-RP1EB p1bs p1eb 200
-RP2 p2s p2 200
 RP2E p2s p2e 200
 RP2B p2bs p2b 200
-RP2EB p2bs p2eb 200
-
-* code 0, no reset, bridge requests low so that CX is high, as at state 0
-RDP dpos 0 200
-RDN dneg 0 200
+RRPA p1bs rpa 200
+RGPA gpa 0 200
+RRPB hi rpb 200
+RGPB p1s gpb 200
+RRNA p1bs rna 200
+RGNA gna 0 200
+RRNB hi rnb 200
+RGNB p1s gnb 200
 RRST rst 0 200
-RHPON hpon 0 200
-RHNON hnon 0 200
+RRSTB hi rstb 200
+RCX hi cx 200
 
 * bridge at state 0 through its on-resistance, at the loop's operating point
 * With the phases held, CS1 carries no DC and the summing nodes would sit at VDD/4.
@@ -49,18 +57,17 @@ CERR errf 0 1
 EHP hpx hc errf 0 10
 EHN hnx hc errf 0 -10
 
-* trim code 54
-VTH th 0 {vdd}
-RT6 t6 0 200
-RT5 t5 th 200
-RT4 t4 th 200
-RT3 t3 0 200
-RT2 t2 th 200
-RT1 t1 th 200
-RT0 t0 0 200
+* trim code 54, as the bypass drive of every rf_array copy (high while the bit is low)
+RS6 hi s6 200
+RS5 s5 0 200
+RS4 s4 0 200
+RS3 hi s3 200
+RS2 s2 0 200
+RS1 s1 0 200
+RS0 hi s0 200
 
-XDUT hp hn hpon hnon dpos dneg p1 p1b p1e p1eb p2 p2b p2e p2eb rst t6 t5 t4 t3 t2 t1 t0
-+ y1p y1n vref ib1 vcm vdd 0 fbp fbn cmo cmc int1_core
+XDUT hp hn y1p y1n fbp fbn cmo cmc vref ib1 vcm p1e p2e p2b rst rstb
++ rpa gpa rpb gpb rna gna rnb gnb s6 s5 s4 s3 s2 s1 s0 cx vdd 0 int1_core
 
 * next stage: CS2, two a1 capacitors and wire on each output
 XLP1 y1p 0 cap_cmim w=12.91u l=12.91u

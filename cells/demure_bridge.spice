@@ -9,7 +9,7 @@ XCLOCK CLK P1 P1B P1E P1EB P2 P2B P2E P2EB STB STBB VDD VSS clkgen
 * loop filter
 * the core's loop-break ports close here: CI1 to its outputs, the CMFB amplifier to ota1's first stage
 XINT1 HP HN HPON HNON DPOS DNEG P1 P1B P1E P1EB P2 P2B P2E P2EB RST TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ Y1P Y1N VREF IB1 VCM VDD VSS Y1P Y1N CM1 CM1 int1_core
++ Y1P Y1N VREF IB1 VCM VDD VSS Y1P Y1N CM1 CM1 int1
 XINT2 Y1P Y1N P1 P1B P1E P1EB P2 P2B P2E P2EB RST Y2P Y2N IB2 VCM VDD VSS int2
 XQUANT Y1P Y1N Y2P Y2N P1 P1B P2 P2B P2E P2EB STB STBB VREF QP QN IB3 VCM VDD VSS quant3
 

@@ -29,7 +29,8 @@ marked *open* names the part of the work that will cover it and stands in ``sign
      - With a fixed bias current, beta falls to about 0.5 of its cold value at 85 C, so an op-amp sized
        at ss_cold loses its bandwidth at ss_hot.
      - ota1 is sized at ss_hot for 55 dB, 70 MHz and 60 degrees on the schematic.
-     - ``ota1_ac`` at every corner.
+     - ``ota1_ac`` at every corner on the extracted core (``signoff/int1_core.toml`` and
+       ``signoff/demure_bridge.toml``), and on the schematic with ``--schematic``.
    * - DR3
      - medium
      - Full scale at ss_hot needs 88 to 89% density, because the +1 level, the freewheeling 0 level and
@@ -37,9 +38,9 @@ marked *open* names the part of the work that will cover it and stands in ``sign
        to 0.5 V.
      - The loop coefficients were chosen on a behavioural model for stable operation at 90% density
        with these levels (a1 = 1, a2 = 2, Vq = 50 mV, CS1/CI1 = 1/8, CS2/CI2 = 1/4).
-     - ``make fullscale`` on transistors at tt: stable, y1 peaks at 478 mV and y2 at 482 mV, and the
-       output settles to +-905 mV (design note on the full-scale stream); ss_hot and the model are
-       *open*.
+     - ``make fullscale`` on transistors (schematic): stable at tt (y1 peaks at 478 mV, y2 at 482 mV)
+       and at ss_hot (474 mV and 704 mV), and the output settles to +-905 mV and +-906 mV (design
+       note on the full-scale stream); the model is *open*.
    * - DR4
      - medium
      - The input DAC's common-mode charge follows the code, and untrimmed or over-driven cancel
@@ -148,7 +149,8 @@ marked *open* names the part of the work that will cover it and stands in ``sign
      - ``ota1_ac`` lifts the summing nodes to the loop's level and holds y1 at 0, +-150 and +-250 mV a
        side, and prints the worst case. ota1's outputs sit at a third of VDD, between the feedforward
        pair's and stage 2's limits (design note on ota1's output swing).
-     - ``ota1_ac`` rows at every corner (worst gain 53.3 dB at ss_hot); recorded runs at 1.32 V and
+     - ``ota1_ac`` rows at every corner on the extracted core (worst gain 53.3 dB at ss_hot on both
+       the schematic and the extracted core); recorded runs on the schematic at 1.32 V and
        85 C on ff (51.9 dB) and tt (55.4 dB) transistors, and at the crossings, where the +-250 mV
        case at 1.08 V, 85 C and bcs passives is *open* (design note on the crossings).
    * - RV4

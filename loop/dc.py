@@ -38,7 +38,7 @@ def averaged_output(run):
     starts = window_starts()
     corrected, _ = sliding_corrected(*output_and_state(run), starts, WINDOW, PERIOD, INTEGRATOR_RATIO)
     stop = starts[-1] + WINDOW * PERIOD
-    common = window_average(data["time"], (data["v(x1.xint1.sp)"] + data["v(x1.xint1.sn)"]) / 2, starts[0], stop)
+    common = window_average(data["time"], (data["v(x1.xint1.xcore.sp)"] + data["v(x1.xint1.xcore.sn)"]) / 2, starts[0], stop)
     return corrected, common
 
 

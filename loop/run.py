@@ -20,11 +20,11 @@ EDGE = 1e-9
 FULL_SCALE = 0.9
 
 # parents of the leaf cells, in the order they nest
-PARENTS = ["int1_core", "int2", "quant3", "demure_bridge"]
+PARENTS = ["int1", "int2", "quant3", "demure_bridge"]
 
 # probes saved from every run, in wrdata column order
 PROBES = ["v(hp)", "v(hn)", "v(x1.y1p)", "v(x1.y1n)", "v(x1.y2p)", "v(x1.y2n)",
-          "v(x1.xint1.sp)", "v(x1.xint1.sn)", "i(vsupply)", "i(vpower)"]
+          "v(x1.xint1.xcore.sp)", "v(x1.xint1.xcore.sn)", "i(vsupply)", "i(vpower)"]
 
 
 @dataclass
@@ -126,8 +126,10 @@ def deck(run, header, netlist, method):
 
 
 # one integration method and one set of tolerances for every loop run; a run that stops fails its
-# bench (design note on loop transients stopping)
-METHOD = "method=gear reltol=1e-4"
+# bench (design note on loop transients stopping). KLU solves the circuit matrix: with the
+# extracted core's coupling capacitors, a run took about 1.5 times as long with ngspice's
+# default sparse solver (design note on the extracted core's simulation time).
+METHOD = "klu method=gear reltol=1e-4"
 
 
 def _ngspice(run, folder, header, netlist, method):

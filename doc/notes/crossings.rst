@@ -279,7 +279,8 @@ crossings. The full-scale stream at ss_hot, the corner with the least ota1 gain 
 was started with ``make fullscale CORNER=ss_hot`` on the schematic, with the cells of commit 8462465. Its trim runs
 finished (code 3), but the 400-clock stream did not finish within the bench's 90 minutes while
 other loop runs shared the machine, and signoff stopped it with no result. The bench now allows 180
-minutes. The full-scale stream at ss_hot has no result yet and stays open in ``signoff/pending``.
+minutes. A later run on the schematic with the cells of commit df75cdf finished; its figures are in the
+design note on the full-scale stream.
 
 ota2's input pair at ff_hot_low
 -------------------------------

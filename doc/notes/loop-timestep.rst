@@ -116,3 +116,8 @@ finished, and none stopped:
 This shows that the chosen settings ran every deck of CI, and those decks perturbed, without a stop.
 It does not show why Gear at the default reltol fails at the clock edges. That cause has not been
 found.
+
+Since int1_core was drawn, every loop run simulates its extracted netlist and uses ngspice's KLU
+solver (design note on the extracted core's simulation time). The method check has not been run on
+these decks. In the CI run of commit c58357b all 26 loop runs of ``loop_dc`` and ``power`` finished
+without a stop, and ``method_check`` now perturbs the extracted core in place of ota1 and rf_array.

@@ -28,57 +28,75 @@ amplifier with digital input" (section III.1, the analog sigma-delta modulator).
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, with junction areas and estimated
-wire loads) in the `.ci/run` of 2026-12-23 on a clean clone of commit 8462465, at the four locked
-corners. That run took 37 minutes 35 seconds on this machine's 8 cores while up to nine other
-simulation threads shared them, so it says little of CI's own time. The last run on an otherwise idle
-machine, on 2026-12-22 on commit 70722eb, took 21 minutes 52 seconds, when ota1_ac held two cases
-where it now holds ten and no row had mismatch samples of its own.
-`signoff/demure_bridge.toml` and `signoff/int1_core.toml` both ended SIGNOFF OPEN, with every failing
-item in `signoff/pending`. No layout is drawn yet, so no figure comes from an extracted netlist, and
-no figure comes from the model, which is not built yet.
+The figures below come from the `.ci/run` of 2026-12-23 on a clean clone of commit c58357b, at the
+four locked corners, which took 24 minutes 24 seconds on this machine's 8 cores with nothing else
+running. `signoff/int1_core.toml` ended SIGNOFF PASS and `signoff/demure_bridge.toml` SIGNOFF OPEN,
+with every failing item in `signoff/pending`. The column "extracted core" simulates int1_core's
+extracted layout (Magic, capacitance only, reduced as in Layout) with every other block as its
+schematic; the column "schematic" is the CI run of 2026-12-23 on commit df75cdf, before int1_core
+was drawn, whose cells are the same. Blocks other than int1_core are not drawn, so their rows have
+schematic figures only (transistor level, with junction areas and estimated wire loads between the
+blocks). No figure comes from the model, which is not built yet.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
+|:--|:--|:--|:--|:--|:--|
+| track_typ: DC tracking after trim at tt | at most 1% of full scale | 0.255% | 0.227% | tt | met |
+| track: DC tracking after trim, every corner | at most 1% of full scale | 0.477% (ss_cold) | 0.489% | ss_cold | met |
+| ota1_gain, y1 at 0, +-150 and +-250 mV a side | at least 50 dB | 53.3 dB | 53.3 dB | ss_hot | met |
+| ota1_ugb, with the integrator load | at least 60 MHz | 72.1 MHz | 66.7 MHz | ss_hot | met |
+| ota1_pm, with the integrator load | at least 55 degrees | 65.5 degrees | 66.9 degrees | ff_cold | met |
+| ota1_cm_pm | at least 45 degrees | 61.7 degrees | 55.3 degrees | ss_cold | met |
+| power at tt | at most 1.6 mW | 0.716 mW | 0.721 mW | tt, -1/2 of full scale | met |
+| ota2_pm, worse of both phases | at least 55 degrees | 91.2 degrees | | ff_cold | met |
+| ota2_cm_pm | at least 45 degrees | 92.3 degrees | | ss_cold | met |
+| cmp_offset, 40 samples | at most 15 mV | 5 mV | | ss_cold, sample 40 | met |
+| nov_dead | at least 1 ns | 1.42 ns | | ff_cold | met |
+| nov_shoot | at most 100 uA | 3.3 uA | | ff_cold | met |
+| bridge_r | at most 2 ohm | 1.39 ohm | | ss_hot | met |
+| track_budget, 40 samples, own row | at most 1% of full scale | 0.81% | | ss_hot, sample 6 | met |
+| track_budget_cold, 40 samples, own row | at most 1% of full scale | 0.96% | | ss_cold, sample 6 | met |
+| int1_core DRC, LVS, extraction | zero errors, a match | | clean, 1193 um x 241 um | | met |
+| model_agree | at most 0.5% of full scale | none | none | | open: no model yet |
+| sndr at -6 dBFS, on the model | at least 70 dB | none | none | | open: no model yet |
+| dr (stretch), on the model | at least 80 dB | none | none | | open: no model yet |
+| qsum bench, reset test, route, setup and hold slack | 0 failures, 0 unknowns, 0 violations, no negative slack | none | none | | open: not built |
+
+The ota1 rows of `signoff/int1_core.toml` (the locked bandwidth row and own gain, phase and
+common-mode rows) read the same extracted figures. ota1 at each corner, worst of the ten cases of
+`ota1_ac`, schematic against extracted core:
+
+| Corner | Gain | Unity-gain frequency | Phase margin | Common-mode margin |
 |:--|:--|:--|:--|:--|
-| track_typ: DC tracking after trim at tt | at most 1% of full scale | 0.255% | tt | met |
-| track: DC tracking after trim, every corner | at most 1% of full scale | 0.477% | ss_cold | met |
-| ota1_gain, y1 at 0, +-150 and +-250 mV a side | at least 50 dB | 53.3 dB | ss_hot | met on the schematic; extraction open |
-| ota1_ugb, with the integrator load | at least 60 MHz | 72.1 MHz | ss_hot | met on the schematic; extraction open |
-| ota1_pm, with the integrator load | at least 55 degrees | 65.5 degrees | ff_cold | met on the schematic; extraction open |
-| ota1_cm_pm | at least 45 degrees | 61.7 degrees | ss_cold | met |
-| ota2_pm, worse of both phases | at least 55 degrees | 91.2 degrees | ff_cold | met |
-| ota2_cm_pm | at least 45 degrees | 92.3 degrees | ss_cold | met |
-| cmp_offset, 40 samples | at most 15 mV | 5 mV | ss_cold, sample 40 | met |
-| nov_dead | at least 1 ns | 1.42 ns | ff_cold | met |
-| nov_shoot | at most 100 uA | 3.3 uA | ff_cold | met |
-| bridge_r | at most 2 ohm | 1.39 ohm | ss_hot | met |
-| power at tt | at most 1.6 mW | 0.716 mW | tt, -1/2 of full scale | met |
-| track_budget, 40 samples, own row | at most 1% of full scale | 0.81% | ss_hot, sample 6 | met |
-| track_budget_cold, 40 samples, own row | at most 1% of full scale | 0.96% | ss_cold, sample 6 | met |
-| model_agree | at most 0.5% of full scale | none | | open: no model yet |
-| sndr at -6 dBFS, on the model | at least 70 dB | none | | open: no model yet |
-| dr (stretch), on the model | at least 80 dB | none | | open: no model yet |
-| qsum bench, reset test, route, setup and hold slack | 0 failures, 0 unknowns, 0 violations, no negative slack | none | | open: not built |
+| tt | 59.3 / 59.3 dB | 88.1 / 88.3 MHz | 71.1 / 71.3 degrees | 62.9 / 63.2 degrees |
+| ss_hot | 53.3 / 53.3 dB | 72.2 / 66.7 MHz | 75.5 / 76.2 degrees | 77.4 / 71.5 degrees |
+| ss_cold | 61.7 / 61.7 dB | 90.5 / 83.7 MHz | 71.8 / 72.8 degrees | 61.7 / 55.3 degrees |
+| ff_cold | 61.6 / 61.6 dB | 113.6 / 106.4 MHz | 65.5 / 66.9 degrees | 67.3 / 63.8 degrees |
 
-Other figures of the same run: the loop gain at the reference code reads 1.042 at tt, 1.260 at ss and
-0.845 at ff, so the trim lands on code 51 at tt, 3 at ss and 116 at ff. The trim target is 1/1.0034
-(see Verification), and the trim check reads -0.086% of full scale against it at tt, -0.115% at ss
-and -0.086% at ff. The summing nodes sit at 340 to 352 mV at tt, 301 to 331 mV at ss and 370 to
-371 mV at ff for every input. The tracking error is RF's drift from 27 C after the centred trim and
-the trim's rounding: 0.26% at tt, 0.33% at ss_hot, 0.48% at ss_cold and 0.41% at ff_cold. No loop
-run stopped. bridge_nov reads a peak Vds of 1.70 to 1.84 V and a peak Vgd of 1.64 to 1.80 V on the
-power devices, above the kit's 1.65 V rating for up to 2.2 ns a clock, which is open (design note on
-overstress). ota1's offset on 40 samples and the loop runs on the worst sample are in the design note
-on ota1's offset, the block benches at the crossings of the specification's ranges in the design note
-on the crossings, and the full-scale stream at tt (run once, outside CI) in the design note on the
-full-scale stream. The waveforms of `make sim` follow.
+The schematic column of this table comes from `signoff sim signoff/int1_core.toml ota1_ac
+--schematic` on the bench as committed (2026-12-23), and agrees with the schematic CI figures above.
+The wiring loads the outputs with about 160 to 180 fF and the summing nodes with about 290 fF, which
+costs 5 to 7 MHz of bandwidth; no figure moved by more than its margin to the limit.
+
+Loop figures of the extracted runs: the loop gain at the reference code reads 1.046 at tt, 1.266 at
+ss and 0.850 at ff (1.042, 1.260 and 0.845 on the schematic), so the trim lands on code 50 at tt, 2 at
+ss and 114 at ff (51, 3 and 116). The trim check reads -0.058% of full scale at tt, -0.174% at ss and
+-0.190% at ff. The output at 0 reads -0.16 to -0.29 mV at every corner, and the summing nodes sit at
+336 to 347 mV at tt, 297 to 325 mV at ss and 364 to 368 mV at ff. The first drawing of the core put
+8.9 mV of offset at the output through CS1's plate wiring (design note on the output offset from
+CS1's plate wiring). No loop run stopped. bridge_nov reads a peak Vds of 1.70 to 1.84 V and a peak
+Vgd of 1.64 to 1.80 V on the power devices, above the kit's 1.65 V rating for up to 2.2 ns a clock,
+which is open (design note on overstress). ota1's offset on 40 samples and the loop runs on the
+worst sample (schematic) are in the design note on ota1's offset, the block benches at the crossings
+of the specification's ranges in the design note on the crossings, and the full-scale stream at tt
+and ss_hot (schematic, run once each outside CI) in the design note on the full-scale stream. The
+waveforms of `make sim` follow; they were drawn on the schematic before int1_core was drawn.
 
 ![Whole circuit at tt on half a period of a -6 dBFS sine](doc/waves_tt.png)
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3 with its `venv` module, and
-`signoff`, the project's sign-off tool, which judges every figure against the locked limits in
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic 8.3, KLayout's Python module (in
+the Python named by `$PYTHON_EXE`), Python 3 with its `venv` module, and `signoff`, the project's sign-off tool, which judges every figure against the locked limits in
 `signoff/demure_bridge.limits.toml` and `signoff/int1_core.limits.toml`. Only a run whose last line
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`. Every make target first makes the Python environment under `build/venv` from
@@ -86,7 +104,10 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 
 | Command | What it does |
 |:--|:--|
-| `make test` | the test command: unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the test command: unit tests of the measurement and netlist code, the int1_core layout and its extraction, then `signoff run` on every configuration in `signoff/`, side by side |
+| `make layout` | draws int1_core with Magic into `build/layout/int1_core.gds` |
+| `make pex` | extracts it (capacitance only) and reduces the netlist for simulation into `build/layout/int1_core_pex.spice`, which every bench simulates |
+| `make layout-png` | draws `doc/int1_core_layout.png` from the GDS |
 | `make sim` | the whole circuit at tt on a 20 kHz sine at -6 dBFS, written to `doc/waves_tt.png` |
 | `make fullscale CORNER=ss_hot` | the full-scale stream (+1 for 200 clocks, then -1) at one corner (tt by default) after a trim at that corner's process, outside CI |
 | `make checks` | block checks at tt: clock phases, state logic, guard, int2 step, bridge drive power |
@@ -94,7 +115,8 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | `make match` | ota1's offset and the P/N mismatch of RF, the cancel resistors and CS1 on 40 fixed-seed samples at tt, outside CI |
 | `make method-check` | every loop run of CI at each corner, the same runs with 0.1 fF on every node of one block, and the half-scale runs at tt and ss_hot at reltol = 1e-5, outside CI |
 
-`.ci/run` installs the system packages it needs and runs `make test`.
+`.ci/run` installs the system packages it needs, checks for the tools above and runs `make test`.
+Every target that simulates first draws and extracts int1_core.
 One bench at one corner runs with `make bench BENCH=ota1_ac CORNER=tt`, which calls
 `signoff sim signoff/demure_bridge.toml BENCH --corner CORNER` with the environment on PATH.
 
@@ -119,14 +141,16 @@ about 28 mA in a 32 ohm receiver.
 ## Design
 
 Each block is one hand-written ngspice subcircuit in `cells/`. The top cell `demure_bridge` wires
-them with estimated wire loads (the kit's `cparasitic`).
+them with estimated wire loads (the kit's `cparasitic`) for the routing between blocks, which is
+not drawn; int1_core's own wiring comes from its extraction.
 
 | Block | Contents |
 |:--|:--|
 | `bias` | 10 uA mirror into each analog block, VCM = VDD/2 |
 | `clkgen` | non-overlapping phases P1 (CLK low) and P2 (CLK high), early phases for bottom-plate switching, comparator strobe |
 | `guard` | power-on and missing-clock detector; holds state 0 and both integrators in reset until CLK runs, releases on a CLK edge |
-| `int1_core` | ota1, CI1 (8 pF a side) with reset, CS1 as two 0.5 pF halves a side, two RF arrays, the common-mode cancel network (2 x RF from a NOR of the bridge requests HPON and HNON) and 2 x RF to VSS |
+| `int1` | int1_core with its gate drive in standard cells: the DAC decode, the trim-bit inverters, the reset inverter and the cancel network's NOR of the bridge requests HPON and HNON |
+| `int1_core` | the drawn core: ota1, CI1 (8 pF a side) with reset, CS1 as two 0.5 pF halves a side and its switches, two RF arrays, the common-mode cancel network (2 x RF from CX) and 2 x RF to VSS |
 | `ota1` | two-stage fully differential op-amp, PMOS input, feedforward compensation, continuous-time CMFB |
 | `rf_array` | rppd trim array, seven binary segments with NMOS bypass switches |
 | `int2` | switched-capacitor integrator (CS2/CI2 = 1/4) on a folded-cascode OTA with switched-capacitor CMFB |
@@ -138,6 +162,29 @@ The loop's coefficients (CS1/CI1 = 1/8, CS2/CI2 = 1/4, a1 = 1, a2 = 2, threshold
 were chosen on a behavioural model for an out-of-band noise gain below 2, integrator swings below 0.3 V
 and stable operation at 90% density with the bridge's levels at ss_hot.
 
+## Layout
+
+`layout/int1_core.tcl` draws int1_core in one Magic script from the kit's device generators
+(`make layout`). The left stack holds ota1's NMOS, PMOS and rhigh rows, the core's switches, CI1
+and the four CS1 halves; the right stack holds the ten rf_array copies in five P/N pairs,
+interdigitated piece by piece over one row of bypass switches. ota1's matched pairs are split into
+units in ABBA order (the input pair ABBAABBA) with dummies at each end, and the CS1 halves sit in
+the order PA NA NB PB about one centre. Nets run on Metal3 tracks in the channel beside each row and
+join across channels on Metal4; the summing nodes, the outputs and CS1's top plates take the outer
+tracks in mirrored order, and the two top plates' tracks run over the same span. Magic leaves the
+resistor marks (EXTBlock, and nSD on rhigh) out of its GDS, and `layout/resistor_marks.py` adds
+them. The core is 1193 um by 241 um.
+
+![int1_core, drawn by make layout-png](doc/int1_core_layout.png)
+
+`make pex` runs `signoff extract` (Magic's extraction, capacitance only) and reduces its netlist
+with `layout/reduce_pex.py`: parallel fingers become one device, couplings to the supplies, trim
+lines and VREF go to VSS at the other node, and couplings under 1 fF into the RF arrays go to VSS
+at both nodes, so that each node keeps its capacitance (design note on the extracted core's
+simulation time). signoff checks that this netlist matches the schematic and keeps at least half of
+Magic's capacitance. Every bench that holds int1_core simulates it, so every ota1 row and the loop
+runs are judged on the extracted core; the other blocks are schematics.
+
 ## Verification
 
 Every row of the specification has one bench, named as its figure's prefix in the locked limits.
@@ -146,14 +193,14 @@ and 0 C, with resistors and capacitors at their matching corners).
 
 | Bench | Kind | What it runs |
 |:--|:--|:--|
-| `ota1_ac` | deck | int1_core as an integrator with real loads, summing nodes at the loop's level, both loops opened by double injection at its loop-break ports, switches held in each phase in turn, y1 held at 0, +-150 and +-250 mV a side; the worst case's gain, unity-gain frequency, phase margin and CMFB margin |
+| `ota1_ac` | deck | the extracted int1_core alone as an integrator with real loads (its gate drive held at int1's levels for code 0 through 200 ohm, IB and VCM from the bias cell's devices placed in the bench), summing nodes at the loop's level, both loops opened by double injection at its loop-break ports, switches held in each phase in turn, y1 held at 0, +-150 and +-250 mV a side; the worst case's gain, unity-gain frequency, phase margin and CMFB margin |
 | `ota2_ac` | deck | a bare ota2 with int2's capacitors and a real quantizer load, held in P1 and in P2; the smaller margin |
 | `cmp_offset` | deck | quant3 with auto-zero running and a slow ramp of y1; the worse comparator's trip-point error referred to u (40 fixed-seed samples at ss_hot and ss_cold) |
 | `bridge_nov` | deck | state_logic, nov_buf, hbridge and the receiver through every state change with the receiver current preset to +28, 0 and -28 mA; dead time between the power gates' threshold crossings, shoot-through from the model's channel currents, each power device's peak Vds, Vgd and Vgs and its longest time above 1.65 V in a clock |
 | `track_budget` | deck | ota1 in resistive feedback and each side's RF, cancel pair, VSS pair and CS1 halves at the trim conditions and the corner, on 40 fixed-seed samples at ss_hot; gain error plus output offset from the loop's averaged DC balance after trim |
 | `bridge_ron` | deck | TEN forcing +1 and then -1 with 28 mA through the path |
-| `loop_dc` | command | the whole circuit: trim at 27 C and 1.2 V, then -1/2, 0 and +1/2 of full scale at the corner |
-| `power` | command | the whole circuit at tt without the receiver, worst of -1/2, 0 and +1/2 |
+| `loop_dc` | command | the whole circuit with the extracted int1_core: trim at 27 C and 1.2 V, then -1/2, 0 and +1/2 of full scale at the corner |
+| `power` | command | the whole circuit with the extracted int1_core at tt without the receiver, worst of -1/2, 0 and +1/2 |
 
 Every loop transient starts from a supply ramp, so it also shows start-up: the guard holds the loop
 until CLK runs and releases it from zero on the second CLK edge. Digital inputs come through 200 ohm
@@ -172,21 +219,27 @@ neighbouring windows cancels the smaller charge held on the RF arrays' own capac
 `measure/average.py` and its tests). loop_dc also prints the summing nodes' common mode at each input
 and rf_array's resistance at codes 0, 5, 54, 119 and 127 at 27 C and 85 C.
 
-Every loop run uses Gear integration at reltol = 1e-4 and no other method. A run that stops with
-"timestep too small" fails its bench and is not repeated. `make method-check` shows these settings on
+Every loop run uses Gear integration at reltol = 1e-4 and no other method, with ngspice's KLU
+solver for the circuit matrix (design note on the extracted core's simulation time). A run that stops with
+"timestep too small" fails its bench and is not repeated. `make method-check` showed these settings on
 every loop deck of CI at each corner, on the same decks with 0.1 fF on every node of one block, and
-against Gear at reltol = 1e-5 (design note on loop transients stopping).
+against Gear at reltol = 1e-5 (design note on loop transients stopping), on the schematic core with
+the default solver. It has not been run on the extracted core with KLU; the CI run above had no
+loop run stop.
 
-A loop run of 32 clocks after the 1.25 us supply ramp took 310 to 438 s of CPU time in the CI run
-above, with more runs than cores sharing the machine, which is about 13 s a clock (283 to 360 s in
-the run of 2026-12-22). The kit's PSP model costs
-about 10 us a device for each Newton iteration, and the circuit holds about 660 transistors and 165
-resistors and capacitors. loop_dc runs five loop transients at tt and six at each other corner (two,
-then three or four in parallel), and power runs three at tt, so the runs are kept short and the
-averages rely on the charge correction.
+A loop run of 32 clocks after the 1.25 us supply ramp took 306 to 384 s of CPU time in the CI run
+above, with more runs than cores sharing the machine, which is about 12 s a clock (310 to 438 s on
+the schematic core with the default solver in the CI run of commit df75cdf). The kit's PSP model
+costs about 10 us a device for each Newton iteration; the extracted core adds its 504 coupling
+capacitors and each RF array's drawn pieces to the schematic's devices. loop_dc runs
+five loop transients at tt and six at each other corner (two, then three or four in parallel), and
+power runs three at tt, so the runs are kept short and the averages rely on the charge correction.
 
 The planted fault `tests/faults/nov_cross_coupling_lost.patch` removes the cross-coupling of one
-half-bridge's driver, and `bridge_nov` must then miss its dead-time row.
+half-bridge's driver, and `bridge_nov` must then miss its dead-time row. The planted layout fault
+`tests/faults/int1_core_topvia_missing.patch` leaves the TopVia1 out of the MIM top-plate stack in
+the layout script, so CI1's top plates no longer reach the summing nodes, and LVS of int1_core must
+then fail.
 
 ## Status
 

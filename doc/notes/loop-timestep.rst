@@ -119,5 +119,5 @@ found.
 
 Since int1_core was drawn, every loop run simulates its extracted netlist and uses ngspice's KLU
 solver (design note on the extracted core's simulation time). The method check has not been run on
-these decks. In the CI run of commit c58357b all 26 loop runs of ``loop_dc`` and ``power`` finished
+these decks. In the CI run of commit bd6cecb all 26 loop runs of ``loop_dc`` and ``power`` finished
 without a stop, and ``method_check`` now perturbs the extracted core in place of ota1 and rf_array.

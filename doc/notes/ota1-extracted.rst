@@ -1,7 +1,7 @@
 ota1 on the extracted core
 ==========================
 
-The CI run of commit c58357b simulated ``ota1_ac`` on the extracted int1_core (capacitance only,
+The CI run of commit bd6cecb simulated ``ota1_ac`` on the extracted int1_core (capacitance only,
 reduced as in the design note on the extracted core's simulation time) at the four locked corners.
 Against the schematic, the unity-gain frequency fell by 5 to 7 MHz (72.2 to 66.7 MHz at ss_hot) and
 the common-mode margin by 3.5 to 6.4 degrees (61.7 to 55.3 degrees at ss_cold); the gain did not

@@ -28,9 +28,9 @@ amplifier with digital input" (section III.1, the analog sigma-delta modulator).
 
 ## Results
 
-The figures below come from the `.ci/run` of 2026-12-23 on a clean clone of commit c58357b, at the
-four locked corners, which took 24 minutes 24 seconds on this machine's 8 cores with nothing else
-running. `signoff/int1_core.toml` ended SIGNOFF PASS and `signoff/demure_bridge.toml` SIGNOFF OPEN,
+The figures below come from the `.ci/run` of 2026-12-23 on a clean clone of commit bd6cecb, at the
+four locked corners, which took 22 minutes 39 seconds on this machine's 8 cores while other
+simulations shared them. `signoff/int1_core.toml` ended SIGNOFF PASS and `signoff/demure_bridge.toml` SIGNOFF OPEN,
 with every failing item in `signoff/pending`. The column "extracted core" simulates int1_core's
 extracted layout (Magic, capacitance only, reduced as in Layout) with every other block as its
 schematic; the column "schematic" is the CI run of 2026-12-23 on commit df75cdf, before int1_core
@@ -227,7 +227,7 @@ against Gear at reltol = 1e-5 (design note on loop transients stopping), on the 
 the default solver. It has not been run on the extracted core with KLU; the CI run above had no
 loop run stop.
 
-A loop run of 32 clocks after the 1.25 us supply ramp took 306 to 384 s of CPU time in the CI run
+A loop run of 32 clocks after the 1.25 us supply ramp took 278 to 377 s of CPU time in the CI run
 above, with more runs than cores sharing the machine, which is about 12 s a clock (310 to 438 s on
 the schematic core with the default solver in the CI run of commit df75cdf). The kit's PSP model
 costs about 10 us a device for each Newton iteration; the extracted core adds its 504 coupling

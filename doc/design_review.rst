@@ -40,7 +40,8 @@ marked *open* names the part of the work that will cover it and stands in ``sign
        with these levels (a1 = 1, a2 = 2, Vq = 50 mV, CS1/CI1 = 1/8, CS2/CI2 = 1/4).
      - ``make fullscale`` on transistors (schematic): stable at tt (y1 peaks at 478 mV, y2 at 482 mV)
        and at ss_hot (474 mV and 704 mV), and the output settles to +-905 mV and +-906 mV (design
-       note on the full-scale stream); the model is *open*.
+       note on the full-scale stream); the model's bridge carries the measured levels, dead time and
+       diode drop, and the full-scale stream on the model is *open*.
    * - DR4
      - medium
      - The input DAC's common-mode charge follows the code, and untrimmed or over-driven cancel
@@ -98,7 +99,9 @@ marked *open* names the part of the work that will cover it and stands in ``sign
      - Extract the P/N mismatch from fixed-seed int1_core samples and run the model with the worst.
        ``int1_match`` (40 samples at tt, schematic) reads RF P/N within 0.22% (sigma 0.11%), the cancel
        resistors within 0.42% (sigma 0.15%) and the CS1 halves within 0.10% (sigma 0.05%).
-     - ``make match`` measures the mismatch; carrying it into the model's SNDR is *open* (model).
+     - ``model_audio`` takes the sample of 40 whose RF and cancel mismatch differ most into the
+       model at every corner; the ``sndr`` row misses 70 dB with it, and ``sndr_matched`` holds the
+       design without it (design note on P/N mismatch in the loop model).
    * - SR2
      - medium
      - ota1's offset reaches the output times a noise gain of about 2.5, and the tracking budget has
@@ -169,6 +172,8 @@ marked *open* names the part of the work that will cover it and stands in ``sign
      - medium
      - Every loop and bridge bench feeds the supplies ideally and ties VSS and PVSS to one node, so
        nothing shows the loop rejecting supply noise.
-     - *open*: pin impedance on every supply with the grounds apart, a DC supply-rejection row and
-       PVDD ripple on the model.
-     - *open* (supply pins and the model).
+     - PVDD ripple runs on the model; *open*: pin impedance on every supply with the grounds apart
+       and a DC supply-rejection row.
+     - ``ripple_217`` and ``ripple_1k`` rows on ``model_audio`` (100 mV peak at +1/2 of full scale,
+       with the worst mismatch sample), missed with that sample (design note on P/N mismatch in the
+       loop model); the supply pins and the DC case are *open*.

@@ -3,14 +3,17 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from loop.run import FULL_SCALE, PERIOD, Run, codes_for, edge_time, run_bench, simulate
 from measure import MeasureError
-from measure.average import sliding_corrected, sliding_windows, window_average
+from measure.average import charge_corrected, sliding_corrected, sliding_windows, window_average
 from measure.trim import REFERENCE_CODE, TRIM_TARGET, balance_gain, tracking_error, trim_code
+from model.characterise import characterise
+from model.run import ModelRun, simulate_model
 
 SETTLE = 8
 WINDOW = 16
@@ -21,6 +24,8 @@ LEVELS = [-0.5, 0.0, 0.5]
 TRIM_LEVEL = 0.5
 RF_CODES = [0, 5, 54, 119, 127]
 SAMPLE_BEFORE_EDGE = 2e-9
+MODEL_SETTLE = 512
+MODEL_WINDOW = 8192
 
 
 def window_starts():
@@ -68,6 +73,19 @@ def point_runs(code, supply, at_trim, trim_supply, trim_temperature):
     return runs
 
 
+def model_outputs(folder, supply, reference, parameters):
+    """Charge-corrected averages of the model's output at each DC level, without noise or mismatch."""
+    runs = [ModelRun(f"model_dc_{index}", codes_for(level, MODEL_SETTLE + MODEL_WINDOW + 1)) for index, level in enumerate(LEVELS)]
+    done = simulate_model(runs, folder, parameters, supply, reference)
+    outputs = []
+    for run in done:
+        output = run.record["out_v"][MODEL_SETTLE:MODEL_SETTLE + MODEL_WINDOW]
+        state = run.record["y1_v"]
+        outputs.append(charge_corrected(float(output.mean()), state[MODEL_SETTLE], state[MODEL_SETTLE + MODEL_WINDOW],
+                                        MODEL_WINDOW, parameters["ci1_f"] / parameters["cs1_f"]))
+    return outputs
+
+
 def rf_table(folder, header, netlist, temperature, supply):
     """Resistance of rf_array at the codes that bound the trim range."""
     lines = [f"* rf_array at {temperature:g} C", f".include {header}", f".temp {temperature:g}", f".include {netlist}",
@@ -109,9 +127,14 @@ def main():
     print(f"trim_code = {code}")
 
     # run the DC points, and the trim check where the corner is away from the trim conditions
+    # characterise the blocks for the model while the DC points run
     at_trim = supply == trim_supply and temperature == trim_temperature
-    print("DC points at the corner, at the trim code" + ("" if at_trim else ", and the trim check"), flush=True)
-    done = simulate(point_runs(code, supply, at_trim, trim_supply, trim_temperature), folder)
+    print("DC points at the corner, at the trim code" + ("" if at_trim else ", and the trim check")
+          + ", and the model's block characterisation", flush=True)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks = pool.submit(characterise, folder, code, mismatch=False)
+        done = simulate(point_runs(code, supply, at_trim, trim_supply, trim_temperature), folder)
+        parameters = blocks.result()
     points = done[:len(LEVELS)]
     check = points[LEVELS.index(TRIM_LEVEL)] if at_trim else done[-1]
     # the trim check is judged against the target, which sits below 1 by half of RF's drift
@@ -127,6 +150,15 @@ def main():
         judged.append((level, level * FULL_SCALE, output))
     error, _ = tracking_error(judged, FULL_SCALE)
     print(f"track_err_pct = {error:.4f}")
+
+    # the model at the same inputs and trim code, against the transistors
+    print("model at the same inputs and trim code", flush=True)
+    modelled = model_outputs(folder, supply, reference, parameters)
+    for (level, _, output), model in zip(judged, modelled):
+        tag = {-0.5: "minus_half", 0.0: "zero", 0.5: "plus_half"}[level]
+        print(f"model_out_{tag}_mv = {1000 * model:.3f}")
+    difference = max(abs(model - output) for (_, _, output), model in zip(judged, modelled))
+    print(f"model_err_pct = {100 * difference / FULL_SCALE:.4f}")
 
     every = [high, low, *done]
     print(f"cpu_s_per_clock = {max(run.cpu_seconds for run in every) / CLOCKS:.3f}")

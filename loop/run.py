@@ -18,6 +18,8 @@ FIRST_EDGE = 1.25e-6
 DATA_DELAY = 3e-9
 EDGE = 1e-9
 FULL_SCALE = 0.9
+RECEIVER_OHM = 32.0
+RECEIVER_HENRY = 1e-3
 
 # parents of the leaf cells, in the order they nest
 PARENTS = ["int1", "int2", "quant3", "demure_bridge"]
@@ -110,7 +112,7 @@ def deck(run, header, netlist, method):
     lines += [f"CPIN_{pin} {pin} 0 1p" for pin in pins] + [""]
     lines.append("X1 vdd 0 pvdd 0 clk vref ibias d1 d0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ten ts1 ts0 hp hn q1 q0 demure_bridge")
     if run.receiver:
-        lines += ["", "* receiver", "RRECEIVER hp receiver_mid 32", "LRECEIVER receiver_mid hn 1m", "RLOSS receiver_mid hn 200k"]
+        lines += ["", "* receiver", f"RRECEIVER hp receiver_mid {RECEIVER_OHM:g}", f"LRECEIVER receiver_mid hn {RECEIVER_HENRY:g}", "RLOSS receiver_mid hn 200k"]
     lines += [
         "",
         f".options {method}",

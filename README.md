@@ -95,7 +95,7 @@ waveforms of `make sim` follow; they were drawn on the schematic before int1_cor
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic 8.3, KLayout's Python module (in
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13, Magic 8.3, KLayout's Python module (in
 the Python named by `$PYTHON_EXE`), Python 3 with its `venv` module, and `signoff`, the project's sign-off tool, which judges every figure against the locked limits in
 `signoff/demure_bridge.limits.toml` and `signoff/int1_core.limits.toml`. Only a run whose last line
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
@@ -185,6 +185,47 @@ simulation time). signoff checks that this netlist matches the schematic and kee
 Magic's capacitance. Every bench that holds int1_core simulates it, so every ota1 row and the loop
 runs are judged on the extracted core; the other blocks are schematics.
 
+## Loop model
+
+`model/demure_loop.sv` is a real-number SystemVerilog model of the loop, run in Icarus Verilog by
+`model/run.py` with `model/loop_tb.sv`, which feeds it one code a clock and writes one record line a
+clock. It steps clock by clock and integrates each clock exactly over its pieces of constant
+bridge drive:
+
+| Part | What the model does |
+|:--|:--|
+| first integrator | CS1 dumps the code sampled in the last phase 1 in phase 2, settling with ota1's unity-gain frequency and the feedback factor CI1/(CI1 + CS1); each summing node takes its RF current from HP or HN through a first-order lag (the RF line's own delay), its cancel current from CX and its current to VSS; the summing nodes sit at -y1/A plus ota1's offset, so ota1's finite gain leaks CI1 through RF, the cancel pair, the VSS pair and CS1 (a noise gain of 3) |
+| second integrator | y2 keeps int2_keep of itself and adds int2_gain times the y1 it sampled at the end of phase 2 |
+| quantizer | each comparator trips on the line through its measured trip points on y1 and on y2, on the rising CLK edge |
+| bridge | the switch that is on leaves at the decision delay, the other enters after the dead time; a pin in the dead time sits a body-diode drop past the rail that the load current drives it to; the on switches drop I x R; PVDD may carry ripple |
+| receiver | 32 ohm in series with 1 mH, integrated exactly on each piece |
+| noise | ota1's and the resistors' noise as a voltage in series with the bridge output as RF sees it (white plus a bank of one-pole processes for 1/f), and CS1's sampled noise on each dump, from Gaussian draws with a fixed seed |
+
+Every parameter comes from block simulations at the corner and trim code of the run, through the
+corner's netlist (`model/characterise.py`); none is typed in, and the model stops when one is
+missing. `model/char_int1.py` measures CS1 and CI1 (copies of the netlist's capacitors), RF, the cancel
+and VSS resistors and RF's lag on rf_array at the code, the summing nodes' level, ota1's gain and
+unity-gain frequency in the extracted core as `ota1_ac` measures them, the core's .noise referred to
+the bridge pins and fitted as white plus 1/f, CS1's sampled noise from .noise of its switch networks,
+and the P/N mismatch of RF, the cancel pair and CS1 on 40 fixed-seed samples. `model/char_loop.py`
+measures int2's step and leak, the comparators' trip points with auto-zero running, the decision delay
+and dead time from CLK through clkgen, quant3, state_logic, nov_buf and hbridge, and the bridge's
+switch resistances and diode drop. The noise is an estimate from .noise, since ngspice has no
+periodic noise analysis and its devices are silent in a transient.
+
+`model_audio` characterises the blocks at its corner, trims the model's RF x CS1 / Ts to the trim
+target from RF and CS1 at code 64 at 27 C and 1.2 V, and runs six streams of 2^16 clocks after 2048
+clocks of settling: a 1074.2 Hz tone (11 cycles in the record) at -6 dBFS and at -60 dBFS, each with
+the mismatch sample whose RF and cancel mismatch differ most and with both sides matched, and
++1/2 of full scale with 100 mV peak of PVDD ripple at 217 Hz and at 1 kHz. The input streams come
+from a second-order three-level modulator (`model/stimulus.py`), whose own error lies near -98 dB
+at -6 dBFS. `measure/spectrum.py` takes each record through a four-term Blackman-Harris window:
+SNDR sums the noise and harmonics from bin 5 to 20 kHz, the tone is 9 bins, and the dynamic range is
+the -60 dBFS tone's SNR plus 60 dB. A single record's noise reading scatters by about 0.5 dB.
+`loop_dc` runs the model at its corner's trim code on the same three DC streams, without noise or
+mismatch, over 8192 clocks with the same charge correction, and prints the worst difference from
+the transistors as `model_err_pct`.
+
 ## Verification
 
 Every row of the specification has one bench, named as its figure's prefix in the locked limits.
@@ -199,7 +240,8 @@ and 0 C, with resistors and capacitors at their matching corners).
 | `bridge_nov` | deck | state_logic, nov_buf, hbridge and the receiver through every state change with the receiver current preset to +28, 0 and -28 mA; dead time between the power gates' threshold crossings, shoot-through from the model's channel currents, each power device's peak Vds, Vgd and Vgs and its longest time above 1.65 V in a clock |
 | `track_budget` | deck | ota1 in resistive feedback and each side's RF, cancel pair, VSS pair and CS1 halves at the trim conditions and the corner, on 40 fixed-seed samples at ss_hot; gain error plus output offset from the loop's averaged DC balance after trim |
 | `bridge_ron` | deck | TEN forcing +1 and then -1 with 28 mA through the path |
-| `loop_dc` | command | the whole circuit with the extracted int1_core: trim at 27 C and 1.2 V, then -1/2, 0 and +1/2 of full scale at the corner |
+| `loop_dc` | command | the whole circuit with the extracted int1_core: trim at 27 C and 1.2 V, then -1/2, 0 and +1/2 of full scale at the corner; then the blocks characterised at the corner and the loop model on the same inputs and trim code |
+| `model_audio` | command | the blocks characterised at the corner, then the loop model: SNDR at -6 dBFS, dynamic range, SNDR with matched sides, and the output tone with PVDD ripple at 217 Hz and 1 kHz |
 | `power` | command | the whole circuit with the extracted int1_core at tt without the receiver, worst of -1/2, 0 and +1/2 |
 
 Every loop transient starts from a supply ramp, so it also shows start-up: the guard holds the loop
@@ -239,7 +281,10 @@ The planted fault `tests/faults/nov_cross_coupling_lost.patch` removes the cross
 half-bridge's driver, and `bridge_nov` must then miss its dead-time row. The planted layout fault
 `tests/faults/int1_core_topvia_missing.patch` leaves the TopVia1 out of the MIM top-plate stack in
 the layout script, so CI1's top plates no longer reach the summing nodes, and LVS of int1_core must
-then fail.
+then fail. The planted circuit fault `tests/faults/int2_ci_size.patch` draws int2's integrating
+capacitors at the sampling capacitors' size, so int2 steps by y1 rather than y1/4 a clock; the
+model sees it through int2's step in its characterisation, and `model_audio` must then miss the
+matched-sides SNDR row.
 
 ## Status
 

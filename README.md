@@ -28,15 +28,16 @@ amplifier with digital input" (section III.1, the analog sigma-delta modulator).
 
 ## Results
 
-The figures below come from the `.ci/run` of 2026-12-23 on a clean clone of commit bd6cecb, at the
-four locked corners, which took 22 minutes 39 seconds on this machine's 8 cores while other
-simulations shared them. `signoff/int1_core.toml` ended SIGNOFF PASS and `signoff/demure_bridge.toml` SIGNOFF OPEN,
+The figures below come from the `.ci/run` of 2026-12-23 on a clean clone of commit 41d9259, at the
+four locked corners, which took 27 minutes 51 seconds on this machine's 8 cores with nothing else
+running. `signoff/int1_core.toml` ended SIGNOFF PASS and `signoff/demure_bridge.toml` SIGNOFF OPEN,
 with every failing item in `signoff/pending`. The column "extracted core" simulates int1_core's
 extracted layout (Magic, capacitance only, reduced as in Layout) with every other block as its
 schematic; the column "schematic" is the CI run of 2026-12-23 on commit df75cdf, before int1_core
 was drawn, whose cells are the same. Blocks other than int1_core are not drawn, so their rows have
 schematic figures only (transistor level, with junction areas and estimated wire loads between the
-blocks). No figure comes from the model, which is not built yet.
+blocks). The rows marked "model" come from the loop model with its parameters characterised from the
+extracted core and the other blocks' schematics at each corner (Loop model).
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
 |:--|:--|:--|:--|:--|:--|
@@ -56,9 +57,12 @@ blocks). No figure comes from the model, which is not built yet.
 | track_budget, 40 samples, own row | at most 1% of full scale | 0.81% | | ss_hot, sample 6 | met |
 | track_budget_cold, 40 samples, own row | at most 1% of full scale | 0.96% | | ss_cold, sample 6 | met |
 | int1_core DRC, LVS, extraction | zero errors, a match | | clean, 1193 um x 241 um | | met |
-| model_agree | at most 0.5% of full scale | none | none | | open: no model yet |
-| sndr at -6 dBFS, on the model | at least 70 dB | none | none | | open: no model yet |
-| dr (stretch), on the model | at least 80 dB | none | none | | open: no model yet |
+| model_agree, model against extracted runs | at most 0.5% of full scale | | 0.340% | ff_cold | met |
+| sndr at -6 dBFS, model, worst mismatch sample | at least 70 dB | | 66.62 dB | ss_cold | open: P/N mismatch |
+| sndr_matched, model, own row | at least 70 dB | | 77.50 dB | ss_hot | met |
+| dr (stretch), model, worst mismatch sample | at least 80 dB | | 67.78 dB (84.39 dB matched) | tt (ss_hot) | not met |
+| ripple_217, model, 100 mV peak on PVDD, own row | at most -80 dBFS | | -76.45 dBFS | tt | open: P/N mismatch |
+| ripple_1k, model, 100 mV peak on PVDD, own row | at most -80 dBFS | | -77.85 dBFS | tt | open: P/N mismatch |
 | qsum bench, reset test, route, setup and hold slack | 0 failures, 0 unknowns, 0 violations, no negative slack | none | none | | open: not built |
 
 The ota1 rows of `signoff/int1_core.toml` (the locked bandwidth row and own gain, phase and
@@ -92,6 +96,25 @@ and ss_hot (schematic, run once each outside CI) in the design note on the full-
 waveforms of `make sim` follow; they were drawn on the schematic before int1_core was drawn.
 
 ![Whole circuit at tt on half a period of a -6 dBFS sine](doc/waves_tt.png)
+
+Model figures at each corner, with the mismatch sample of 40 whose RF and cancel mismatch differ
+most, and with matched sides:
+
+| Corner | model_err | SNDR | SNDR matched | DR | DR matched | 217 Hz ripple | 1 kHz ripple | In-band .noise |
+|:--|:--|:--|:--|:--|:--|:--|:--|:--|
+| tt | 0.203% | 67.45 dB | 78.23 dB | 67.78 dB | 87.09 dB | -76.45 dBFS | -77.85 dBFS | 22.9 uV |
+| ss_hot | 0.170% | 67.07 dB | 77.50 dB | 69.43 dB | 84.39 dB | -89.41 dBFS | -85.45 dBFS | 26.4 uV |
+| ss_cold | 0.211% | 66.62 dB | 77.57 dB | 68.35 dB | 86.25 dB | -78.40 dBFS | -78.92 dBFS | 22.0 uV |
+| ff_cold | 0.340% | 72.51 dB | 79.97 dB | 71.39 dB | 85.86 dB | -79.61 dBFS | -79.28 dBFS | 21.1 uV |
+
+The model reads the outputs at +-1/2 of full scale 0.3% to 0.6% of gain below the extracted
+transistors. Its gain is RF x CS1 / Ts with CS1 and CI1 as the drawn capacitors, without the
+extracted wiring's coupling into their plates, which is one candidate for the difference; it has
+not been traced. The in-band .noise of the continuous-time path alone is 21 to 26 uV; with CS1's sampled noise
+and the loop's own quantization the model's output carries 31 to 41 uV with matched sides. The
+mismatch sample adds an error that follows |Q|, which the loop does not shape, and it takes the SNDR
+below 70 dB at three corners and the ripple tones above -80 dBFS (design note on P/N mismatch in the
+loop model).
 
 ## Using it
 
@@ -269,7 +292,7 @@ against Gear at reltol = 1e-5 (design note on loop transients stopping), on the 
 the default solver. It has not been run on the extracted core with KLU; the CI run above had no
 loop run stop.
 
-A loop run of 32 clocks after the 1.25 us supply ramp took 278 to 377 s of CPU time in the CI run
+A loop run of 32 clocks after the 1.25 us supply ramp took 309 to 402 s of CPU time in the CI run
 above, with more runs than cores sharing the machine, which is about 12 s a clock (310 to 438 s on
 the schematic core with the default solver in the CI run of commit df75cdf). The kit's PSP model
 costs about 10 us a device for each Newton iteration; the extracted core adds its 504 coupling

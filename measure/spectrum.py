@@ -30,6 +30,11 @@ class ToneAnalysis(NamedTuple):
 
 def read_record(path, column="out_v"):
     """One column of a loop record (header line `# clock code q y1_v y2_v out_v`) as an array."""
+    return read_columns(path, [column])[column]
+
+
+def read_columns(path, columns):
+    """Named columns of a loop record as arrays, from one pass over the file."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing, no such file")
     with open(path) as handle:
@@ -41,9 +46,10 @@ def read_record(path, column="out_v"):
     names = lines[0][1:].split()
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: the header names a column twice: {names}")
-    if column not in names:
-        raise MeasureError(f"{path}: no column {column!r} in the header {names}")
-    index = names.index(column)
+    for column in columns:
+        if column not in names:
+            raise MeasureError(f"{path}: no column {column!r} in the header {names}")
+    indices = [names.index(column) for column in columns]
 
     # parse every row in full
     values = []
@@ -59,10 +65,11 @@ def read_record(path, column="out_v"):
             raise MeasureError(f"{path}, line {number}: not a number in {line.strip()!r}") from None
         if not all(math.isfinite(value) for value in row):
             raise MeasureError(f"{path}, line {number}: a value is not finite in {line.strip()!r}")
-        values.append(row[index])
+        values.append([row[index] for index in indices])
     if not values:
         raise MeasureError(f"{path}: no data rows")
-    return np.array(values)
+    table = np.array(values)
+    return {column: table[:, place] for place, column in enumerate(columns)}
 
 
 def coherent_tone(clocks, rate, target):

@@ -767,8 +767,11 @@ def _gain(folder, text, sum_level):
     return figures
 
 
-def characterise(folder, header, netlist, corner):
-    """Parameters of the first integrator at one corner, in SI units, for the loop model."""
+def characterise(folder, header, netlist, corner, mismatch=True):
+    """Parameters of the first integrator at one corner, in SI units, for the loop model.
+
+    Without mismatch the 40 samples are not run and both sides are taken as equal.
+    """
     folder = Path(folder).resolve()
     header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
     corner = _corner(corner)
@@ -778,27 +781,30 @@ def characterise(folder, header, netlist, corner):
     caps = capacitors(devices)
     for side in SIDES:
         sampling_network(devices, side)
-    mismatch_file = folder / "int1_mismatch_header.spice"
-    mismatch_file.write_text(mismatch_header(header))
+    decks = {"int1_passives": passives_deck(header, netlist, corner, caps),
+             "int1_level": level_deck(header, netlist, corner)}
+    if mismatch:
+        mismatch_file = folder / "int1_mismatch_header.spice"
+        mismatch_file.write_text(mismatch_header(header))
+        decks["int1_mismatch"] = mismatch_deck(mismatch_file, netlist, corner, caps)
 
     # measure the passives, the level at rest and the mismatch samples
-    print("char_int1: passives, summing-node level and 40 mismatch samples", flush=True)
-    printed = runner.run_all({
-        "int1_passives": passives_deck(header, netlist, corner, caps),
-        "int1_level": level_deck(header, netlist, corner),
-        "int1_mismatch": mismatch_deck(mismatch_file, netlist, corner, caps),
-    })
+    print("char_int1: passives, summing-node level" + (" and 40 mismatch samples" if mismatch else ""), flush=True)
+    printed = runner.run_all(decks)
     results, halves = _passives(printed["int1_passives"], corner, caps)
     sp, sn, _ = _operating_point(printed["int1_level"], "rest", 0, None)
     conductance = 1 / results["rf_ohm"] + 1 / results["rcancel_ohm"] + 1 / results["rvss_ohm"]
     level = switched_balance(conductance, (sp + sn) / 2, results["cs1_f"], corner["vref"])
     results["sum_cm_v"] = _checked("sum_cm_v", level)
-    samples = printed_values(printed["int1_mismatch"], ["rf_pn", "cancel_pn", "cs1_pn"], count=len(SEEDS))
-    worst = worst_sample(samples)
-    for name, values in samples.items():
-        results[name] = _checked(name, values[worst])
-        print(f"char_int1: {name} worst {100 * worst_signed(values):+.3f}%, {100 * values[worst]:+.3f}% in seed "
-              f"{SEEDS[worst]}", flush=True)
+    if mismatch:
+        samples = printed_values(printed["int1_mismatch"], ["rf_pn", "cancel_pn", "cs1_pn"], count=len(SEEDS))
+        worst = worst_sample(samples)
+        for name, values in samples.items():
+            results[name] = _checked(name, values[worst])
+            print(f"char_int1: {name} worst {100 * worst_signed(values):+.3f}%, {100 * values[worst]:+.3f}% in "
+                  f"seed {SEEDS[worst]}", flush=True)
+    else:
+        results.update(rf_pn=0.0, cancel_pn=0.0, cs1_pn=0.0)
     print(f"char_int1: CS1 {results['cs1_f'] * 1e12:.4f} pF, CI1 {results['ci1_f'] * 1e12:.4f} pF, "
           f"RF {results['rf_ohm'] / 1e3:.3f} kohm, summing nodes at {level * 1000:.1f} mV", flush=True)
 

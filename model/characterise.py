@@ -8,7 +8,6 @@ from loop.run import PERIOD
 from measure import MeasureError
 from measure.trim import REFERENCE_CODE, TRIM_TARGET, trim_code
 from model import char_int1, char_loop
-from model.run import MEASURED, MISMATCH
 
 
 def environment(name):
@@ -51,15 +50,10 @@ def characterise(folder, code, mismatch=True):
 
     # the first integrator and the rest of the loop side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
-        first = pool.submit(char_int1.characterise, folders[0], header, netlist, corner)
+        first = pool.submit(char_int1.characterise, folders[0], header, netlist, corner, mismatch)
         rest = pool.submit(char_loop.characterise, folders[1], header, netlist, corner)
         parameters = {**first.result(), **rest.result()}
 
-    if not mismatch:
-        parameters.update({name: 0.0 for name in MISMATCH})
-    missing = [name for name in MEASURED + MISMATCH if name not in parameters]
-    if missing:
-        raise MeasureError(f"the characterisation gave no {', '.join(missing)}")
     for name, value in parameters.items():
         print(f"model_{name} = {value:.6g}")
     return parameters

@@ -39,9 +39,11 @@ module demure_loop (
   real pole_state [POLES];
   real white_sigma;
 
+  // share of CS1's charge that reaches CI1 within phase 2, settling with ota1's bandwidth
+  real dump_share;
+
   // loop state
   real y1, y2, i_lag, i_load, time_now;
-  real charge_held;
   int code_held;
   int code_sampled;
 
@@ -100,6 +102,7 @@ module demure_loop (
     cs1_nb = cs1_na;
     g_p = 1 / rf_p + 1 / rc_p + 1 / rvss;
     g_n = 1 / rf_n + 1 / rc_n + 1 / rvss;
+    dump_share = 1 - $exp(-period / 2 * 2 * 3.141592653589793 * ota1_ugb * ci1 / (ci1 + cs1));
 
     // white samples of S fs / 2 each; pole k holds 2 K ln(r) / (pi f_k) below its corner f_k,
     // so the bank sums to K / f between its end poles
@@ -118,7 +121,6 @@ module demure_loop (
     i_lag = 0;
     i_load = 0;
     time_now = 0;
-    charge_held = 0;
     q = 2'b00;
     code_held = 0;
     code_sampled = 0;
@@ -206,7 +208,7 @@ module demure_loop (
 
   always @(posedge clk) begin
     int code_new, code_last, p_old, p_new, n_old, n_new, p_mid, n_mid;
-    real noise_v, dump, y1_sampled, transfer;
+    real noise_v, dump, y1_sampled;
 
     // decide on the state at the edge
     code_last = code_held;
@@ -241,8 +243,7 @@ module demure_loop (
     dump = dac_charge(code_sampled) + cs1 * (-y1 / ota1_gain + ota1_offset);
     if (noise_on != 0)
       dump = dump + cs1 * $sqrt(ktc) * gauss();
-    transfer = 1 - $exp(-period / 2 * 2 * 3.141592653589793 * ota1_ugb * ci1 / (ci1 + cs1));
-    y1 = clip(y1 + dump * transfer / ci1);
+    y1 = clip(y1 + dump * dump_share / ci1);
     y1_sampled = y1;
 
     // phase 1: int2 takes the y1 it sampled at the end of phase 2

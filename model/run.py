@@ -10,7 +10,7 @@ import numpy as np
 
 from loop.run import PERIOD, RECEIVER_HENRY, RECEIVER_OHM
 from measure import MeasureError
-from measure.spectrum import read_record
+from measure.spectrum import read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "demure_loop.sv", ROOT / "model" / "loop_tb.sv"]
@@ -75,7 +75,7 @@ def run_one(binary, folder, run, parameters, supply, reference):
     (folder / f"{run.name}_model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
         raise MeasureError(f"the model run {run.name} failed; see {run.name}_model.log")
-    run.record = {column: read_record(record, column) for column in COLUMNS}
+    run.record = read_columns(record, COLUMNS)
     if len(run.record["out_v"]) != len(run.codes):
         raise MeasureError(f"the model run {run.name} recorded {len(run.record['out_v'])} of {len(run.codes)} clocks")
     print(f"  model {run.name}: done in {clock.time() - started:.0f} s", flush=True)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.spectrum import coherent_tone, read_record, tone_analysis, tone_level
+from measure.spectrum import coherent_tone, read_columns, read_record, tone_analysis, tone_level
 
 CASES = Path(__file__).parent / "cases"
 CLOCKS = 65536
@@ -119,6 +119,13 @@ def test_read_record():
     assert values.shape == (8,)
     assert values[1] == pytest.approx(0.8612) and values[5] == pytest.approx(-0.8794)
     assert read_record(CASES / "loop_record.txt", "code")[4] == -1
+
+
+def test_read_columns_in_one_pass():
+    columns = read_columns(CASES / "loop_record.txt", ["y1_v", "out_v"])
+    assert columns["y1_v"][1] == pytest.approx(0.0213) and columns["out_v"][1] == pytest.approx(0.8612)
+    with pytest.raises(MeasureError):
+        read_columns(CASES / "loop_record.txt", ["out_v", "y3_v"])
 
 
 @pytest.mark.parametrize("change", [

@@ -7,7 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Every target that simulates int1_core first draws and extracts it (make pex).
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff bench sim fullscale match checks method-check crossings layout pex layout-png
+.PHONY: test unit signoff bench sim fullscale match checks method-check crossings layout pex layout-png \
+	qsum q-delay qsum-params
 
 # unit tests of the measurement code, then every sign-off configuration
 test: unit signoff
@@ -81,6 +82,21 @@ crossings: $(VENV)/ready pex
 		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) $$samples -j 3 --out build/crossings/$$bench || status=1; \
 	done; \
 	exit $$status
+
+# production test logic: self-checking bench on the loop model, reset test and stock flow (about 3 minutes)
+qsum: $(VENV)/ready
+	signoff sim signoff/demure_bridge.toml qsum_bench qsum_reset qsum_flow
+
+# Q pin delays at every corner, whose spread the qsum bench and its constraints use, outside CI
+q-delay: $(VENV)/ready
+	signoff sim signoff/demure_bridge.toml q_delay --corner tt,ss_hot,ss_cold,ff_cold -j 4
+
+# loop model parameters of the qsum bench, from model_audio's characterisation at tt, outside CI
+# model_audio's own rows may miss at tt, so its exit status is ignored and the parameters are
+# read from its log, which fails on any that is missing.
+qsum-params: $(VENV)/ready pex
+	-signoff sim signoff/demure_bridge.toml model_audio --corner tt --out build/qsum_params
+	python3 -m qsum.params build/qsum_params/spec/model_audio/tt/command.log tt tests/cases/model_tt.txt
 
 # int1_core layout: Magic draws it from the kit's generators into build/layout, then the
 # resistor marks that Magic leaves out go into the GDS

@@ -75,9 +75,15 @@ marked *open* names the part of the work that will cover it and stands in ``sign
      - ``state_logic_check`` and ``guard_check``; the TEN toggle run on the whole circuit is *open*.
    * - DR8
      - medium
-     - Production test logic that registers Q on the rising CLK edge races the quantizer's decision.
-     - Q is registered on the falling edge.
-     - *open*: the production test logic is not built yet.
+     - Production test logic that registers Q on the rising CLK edge races the quantizer's decision,
+       which settles at the Q pins 0.68 to 2.10 ns after that edge, and a 00 to 11 change passes
+       through 01 or 10.
+     - qsum registers Q on the falling edge. Its constraints give Q an input delay of 0.6 to 2.5 ns
+       after the rising edge, the measured spread rounded outward.
+     - ``q_delay`` at the four corners (``make q-delay``) for the delays; ``qsum_bench`` drives Q from
+       the loop model with those delays, the bits skewed both ways and one decision 40 ns late; the
+       planted fault ``qsum_q_rising_edge`` registers Q on the rising edge and ``qsum_bench`` must
+       then fail; ``qsum_flow`` times the falling-edge path at the slow and fast corners.
    * - DR9
      - medium
      - At ss the trim code is near 5, and five bypass switches in series nearly double their resistance

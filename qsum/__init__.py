@@ -1,0 +1,1 @@
+"""Production test logic: benches and flow of qsum."""

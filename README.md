@@ -118,7 +118,7 @@ loop model).
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13, Magic 8.3, KLayout's Python module (in
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13, Magic 8.3, Yosys with read_slang, OpenROAD and its flow scripts under `$FLOW_HOME`, KLayout's Python module (in
 the Python named by `$PYTHON_EXE`), Python 3 with its `venv` module, and `signoff`, the project's sign-off tool, which judges every figure against the locked limits in
 `signoff/demure_bridge.limits.toml` and `signoff/int1_core.limits.toml`. Only a run whose last line
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
@@ -136,6 +136,9 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | `make checks` | block checks at tt: clock phases, state logic, guard, int2 step, bridge drive power |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges in `benches/crossings.toml`, outside CI |
 | `make match` | ota1's offset and the P/N mismatch of RF, the cancel resistors and CS1 on 40 fixed-seed samples at tt, outside CI |
+| `make qsum` | the production test logic's bench, reset test and flow, about 2 minutes |
+| `make q-delay` | the Q pins' delay from CLK at the four corners, outside CI |
+| `make qsum-params` | writes `tests/cases/model_tt.txt`, the loop model's parameters at tt for `qsum_bench`, from a `model_audio` run, outside CI |
 | `make method-check` | every loop run of CI at each corner, the same runs with 0.1 fF on every node of one block, and the half-scale runs at tt and ss_hot at reltol = 1e-5, outside CI |
 
 `.ci/run` installs the system packages it needs, checks for the tools above and runs `make test`.
@@ -249,6 +252,47 @@ the -60 dBFS tone's SNR plus 60 dB. A single record's noise reading scatters by 
 mismatch, over 8192 clocks with the same charge correction, and prints the worst difference from
 the transistors as `model_err_pct`.
 
+## Production test logic
+
+`rtl/qsum.sv` lets a tester read the loop's DC transfer without an analyser. It sums the signed
+quantizer codes Q1, Q0 over a window of exactly 4096 clocks and shifts the 14-bit two's-complement
+count out, MSB first. It is synthesisable SystemVerilog for sg13g2_stdcell and sits outside the loop,
+on the IP's CLK.
+
+| Port | Direction | Description |
+|:--|:--|:--|
+| clk | input | the IP's CLK |
+| rst_n | input | asynchronous reset, active low |
+| start | input | sampled on the rising edge; starts a window, and restarts one that is running |
+| shift | input | while the count is held, each rising edge with shift high moves the next bit to sdo |
+| q[1:0] | input | Q1, Q0 of the IP (encoded as D) |
+| sdo | output | the count, MSB first; low while no count is held |
+| busy | output | high while a window runs |
+| ready | output | high while a count is held |
+
+The edge that samples start makes the first decision of the window, and the count holds the codes
+of that edge and the 4095 after it. busy is high for exactly 4096 edges, and at the 4096th edge ready
+rises with the count's MSB on sdo. The next 13 edges with shift high bring the other bits, and
+further shifts give zeros. A new start drops the count being read, so sdo stays low until the new
+window ends. The count spans -4096 to +4096.
+
+Q is registered on the falling CLK edge, half a period after the decision, because Q settles 0.68 to
+2.10 ns after the rising edge over the four corners and a change from 00 to 11 passes through 01 or
+10 (`make q-delay`, which runs the `q_delay` deck from CLK through clkgen, quant3 and state_logic to
+the Q pins with 100 fF on each). The constraints (`qsum/flow/qsum.sdc`) give Q an input delay of 0.6
+to 2.5 ns after the rising edge, the tester's pins 10 ns, and a 5% derate on every delay.
+
+| Bench | What it runs |
+|:--|:--|
+| `qsum_bench` | `benches/qsum_tb.sv` in Icarus: the loop model on the tt parameters of `tests/cases/model_tt.txt` drives qsum through the Q pins with 0.68 ns on one bit and 2.10 ns on the other (swapped every window) and one decision 40 ns late; windows at +1/2, -1/2, 0, +1 and -1 of full scale, a -6 dBFS tone, Q held at +1 and at -1, a shift interrupted by a new start, and a start within a window; each count against the bench's own sum of the codes it recorded, and the window's length and the outputs while it runs |
+| `qsum_reset` | `benches/qsum_reset_tb.sv` in Icarus on the RTL and on a Yosys gate netlist with the kit's Verilog models: reset with the clock stopped, held against active inputs, released, then a window; any output unknown after reset took hold counts |
+| `qsum_flow` | the stock OpenROAD flow on ihp-sg13g2 (`qsum/flow/config.mk`), with CORNERS = slow fast, then OpenSTA on the routed database with its extracted parasitics, one corner at a time; the router's DRC and antenna violations and the worst setup and hold slack |
+
+`tests/cases/model_tt.txt` is written by `make qsum-params` from the block characterisation that
+`model_audio` prints at tt. The bench runs in about 6 s and the flow in about 1.5 minutes on 2 cores.
+The flow's tracks follow the cells' grid (`qsum/flow/tracks.tcl`), which cut its routing time to a
+third.
+
 ## Verification
 
 Every row of the specification has one bench, named as its figure's prefix in the locked limits.
@@ -266,6 +310,7 @@ and 0 C, with resistors and capacitors at their matching corners).
 | `loop_dc` | command | the whole circuit with the extracted int1_core: trim at 27 C and 1.2 V, then -1/2, 0 and +1/2 of full scale at the corner; then the blocks characterised at the corner and the loop model on the same inputs and trim code |
 | `model_audio` | command | the blocks characterised at the corner, then the loop model: SNDR at -6 dBFS, dynamic range, SNDR with matched sides, and the output tone with PVDD ripple at 217 Hz and 1 kHz |
 | `power` | command | the whole circuit with the extracted int1_core at tt without the receiver, worst of -1/2, 0 and +1/2 |
+| `qsum_bench`, `qsum_reset`, `qsum_flow` | command, no corners | the production test logic's bench on the loop model, its reset test and the stock flow (Production test logic) |
 
 Every loop transient starts from a supply ramp, so it also shows start-up: the guard holds the loop
 until CLK runs and releases it from zero on the second CLK edge. Digital inputs come through 200 ohm
@@ -308,6 +353,8 @@ then fail. The planted circuit fault `tests/faults/int2_ci_size.patch` draws int
 capacitors at the sampling capacitors' size, so int2 steps by y1 rather than y1/4 a clock; the
 model sees it through int2's step in its characterisation, and `model_audio` must then miss the
 matched-sides SNDR row.
+The planted logic fault `tests/faults/qsum_q_rising_edge.patch` registers Q on the rising CLK edge,
+so each register takes the decision before, and `qsum_bench` must then report failures.
 
 ## Status
 

@@ -10,8 +10,8 @@ module qsum_tb;
   localparam longint Q_FAST_PS = 680;
   localparam longint Q_SLOW_PS = 2100;
 
-  // One decision resolves late, as a comparator near metastability would: twenty times the
-  // slowest measured delay and still well before the falling edge.
+  // One decision resolves late, as a comparator near metastability would: about twenty times
+  // the slowest measured delay and still well before the falling edge.
   localparam longint LATE_PS = 40000;
 
   // the SoC changes D 3 ns after the rising edge; the tester acts 10 ns after it

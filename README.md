@@ -28,9 +28,10 @@ amplifier with digital input" (section III.1, the analog sigma-delta modulator).
 
 ## Results
 
-The figures below come from the `.ci/run` of 2026-12-23 on a clean clone of commit 41d9259, at the
-four locked corners, which took 27 minutes 51 seconds on this machine's 8 cores with nothing else
-running. `signoff/int1_core.toml` ended SIGNOFF PASS and `signoff/demure_bridge.toml` SIGNOFF OPEN,
+The figures below come from the `.ci/run` of 2026-12-23 on a clean clone of commit 829b842, at the
+four locked corners, which took 27 minutes 29 seconds (209 CPU-minutes) on this machine's 8 cores
+with nothing else running. Every figure but the production test logic's equals that of the run of
+commit 41d9259. `signoff/int1_core.toml` ended SIGNOFF PASS and `signoff/demure_bridge.toml` SIGNOFF OPEN,
 with every failing item in `signoff/pending`. The column "extracted core" simulates int1_core's
 extracted layout (Magic, capacitance only, reduced as in Layout) with every other block as its
 schematic; the column "schematic" is the CI run of 2026-12-23 on commit df75cdf, before int1_core
@@ -63,7 +64,17 @@ extracted core and the other blocks' schematics at each corner (Loop model).
 | dr (stretch), model, worst mismatch sample | at least 80 dB | | 67.78 dB (84.39 dB matched) | tt (ss_hot) | not met |
 | ripple_217, model, 100 mV peak on PVDD, own row | at most -80 dBFS | | -76.45 dBFS | tt | open: P/N mismatch |
 | ripple_1k, model, 100 mV peak on PVDD, own row | at most -80 dBFS | | -77.85 dBFS | tt | open: P/N mismatch |
-| qsum bench, reset test, route, setup and hold slack | 0 failures, 0 unknowns, 0 violations, no negative slack | none | none | | open: not built |
+
+The production test logic's rows, from the same run, judge its RTL, a gate netlist and the routed
+netlist rather than transistors (Production test logic):
+
+| Row | Limit | Figure | Where | Status |
+|:--|:--|:--|:--|:--|
+| qsum_bench: failed checks of the bench on the loop model | 0 | 0 of 55 | RTL | met |
+| qsum_reset: outputs unknown after reset | 0 | 0 | RTL and gate netlist | met |
+| qsum_route: route violations | 0 | 0 | routed | met |
+| qsum_setup: worst setup slack with a 5% derate | at least 0 ns | 67.56 ns | slow corner | met |
+| qsum_hold: worst hold slack with a 5% derate | at least 0 ns | 0.192 ns | fast corner | met |
 
 The ota1 rows of `signoff/int1_core.toml` (the locked bandwidth row and own gain, phase and
 common-mode rows) read the same extracted figures. ota1 at each corner, worst of the ten cases of
@@ -136,7 +147,7 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | `make checks` | block checks at tt: clock phases, state logic, guard, int2 step, bridge drive power |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges in `benches/crossings.toml`, outside CI |
 | `make match` | ota1's offset and the P/N mismatch of RF, the cancel resistors and CS1 on 40 fixed-seed samples at tt, outside CI |
-| `make qsum` | the production test logic's bench, reset test and flow, about 2 minutes |
+| `make qsum` | the production test logic's bench, reset test and flow, about 1.5 minutes |
 | `make q-delay` | the Q pins' delay from CLK at the four corners, outside CI |
 | `make qsum-params` | writes `tests/cases/model_tt.txt`, the loop model's parameters at tt for `qsum_bench`, from a `model_audio` run, outside CI |
 | `make method-check` | every loop run of CI at each corner, the same runs with 0.1 fF on every node of one block, and the half-scale runs at tt and ss_hot at reltol = 1e-5, outside CI |
@@ -278,8 +289,9 @@ window ends. The count spans -4096 to +4096.
 
 Q is registered on the falling CLK edge, half a period after the decision, because Q settles 0.68 to
 2.10 ns after the rising edge over the four corners and a change from 00 to 11 passes through 01 or
-10 (`make q-delay`, which runs the `q_delay` deck from CLK through clkgen, quant3 and state_logic to
-the Q pins with 100 fF on each). The constraints (`qsum/flow/qsum.sdc`) give Q an input delay of 0.6
+10. These delays are schematic figures from `make q-delay` (2026-12-23, on the cells of commit
+829b842), which runs the `q_delay` deck from CLK through clkgen, quant3 and state_logic to the Q
+pins with 100 fF on each; the fastest bit is at ff_cold and the slowest at ss_cold. The constraints (`qsum/flow/qsum.sdc`) give Q an input delay of 0.6
 to 2.5 ns after the rising edge, the tester's pins 10 ns, and a 5% derate on every delay.
 
 | Bench | What it runs |
@@ -289,9 +301,12 @@ to 2.5 ns after the rising edge, the tester's pins 10 ns, and a 5% derate on eve
 | `qsum_flow` | the stock OpenROAD flow on ihp-sg13g2 (`qsum/flow/config.mk`), with CORNERS = slow fast, then OpenSTA on the routed database with its extracted parasitics, one corner at a time; the router's DRC and antenna violations and the worst setup and hold slack |
 
 `tests/cases/model_tt.txt` is written by `make qsum-params` from the block characterisation that
-`model_audio` prints at tt. The bench runs in about 6 s and the flow in about 1.5 minutes on 2 cores.
-The flow's tracks follow the cells' grid (`qsum/flow/tracks.tcl`), which cut its routing time to a
-third.
+`model_audio` prints at tt. The bench runs in about 6 s and the flow in about 1.2 minutes on 2 cores.
+The flow's tracks follow the cells' grid (`qsum/flow/tracks.tcl`), which cut the routers' CPU time
+from about 165 s to 47 s on this design. The routed block holds 359 cells (44 flip-flops, 197 gates and
+inverters, 103 buffers from the flow's timing repair, and 15 clock-tree cells) in a 150 um square die at 50%
+utilisation, with 0.192 ns of hold slack at the fast corner and 0.740 ns at the slow one, and
+67.56 ns of setup slack, set by the reset's recovery check at the falling-edge registers.
 
 ## Verification
 

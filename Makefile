@@ -83,7 +83,7 @@ crossings: $(VENV)/ready pex
 	done; \
 	exit $$status
 
-# production test logic: self-checking bench on the loop model, reset test and stock flow (about 3 minutes)
+# production test logic: self-checking bench on the loop model, reset test and stock flow (about 1.5 minutes)
 qsum: $(VENV)/ready
 	signoff sim signoff/demure_bridge.toml qsum_bench qsum_reset qsum_flow
 

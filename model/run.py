@@ -24,6 +24,28 @@ MEASURED = ["cs1_f", "ci1_f", "rf_ohm", "rcancel_ohm", "rvss_ohm", "sum_cm_v", "
 MISMATCH = ["rf_pn", "cancel_pn", "cs1_pn"]
 
 
+def read_parameters(path):
+    """Every loop model parameter from a file of 'name value' lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing, no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 2:
+                raise ValueError(line)
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a name and a number: {line!r}") from None
+    missing = [name for name in MEASURED + MISMATCH if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
 @dataclass
 class ModelRun:
     name: str

@@ -2,15 +2,13 @@
 
 import os
 import re
-import subprocess
-import sys
 import tempfile
 from pathlib import Path
 
 from loop.run import run_bench
 from measure import MeasureError
-from model.run import ModelRun, plusargs
-from qsum.params import read_parameters
+from model.run import ModelRun, plusargs, read_parameters
+from qsum import run_logged
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "demure_loop.sv", ROOT / "rtl" / "qsum.sv", ROOT / "benches" / "qsum_tb.sv"]
@@ -39,19 +37,14 @@ def bench_figures(text):
     return {name: found[name] for name in FIGURES}
 
 
-def simulate(folder, parameters, sources=SOURCES):
+def simulate(folder, parameters):
     """Build and run the testbench; its whole output."""
     binary = folder / "qsum_bench.vvp"
-    built = subprocess.run(["iverilog", "-g2012", "-s", "qsum_tb", "-o", str(binary), *map(str, sources)],
-                           capture_output=True, text=True)
-    if built.returncode != 0:
-        raise MeasureError(f"iverilog could not build the bench: {built.stderr.strip()}")
+    run_logged(["iverilog", "-g2012", "-s", "qsum_tb", "-o", str(binary), *map(str, SOURCES)], folder, "iverilog.log")
     arguments = plusargs(parameters, SUPPLY, REFERENCE, ModelRun("qsum", [], noise=True, seed=1))
-    done = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / "qsum_bench.log").write_text(output)
-    if done.returncode != 0 or "FATAL" in output:
-        raise MeasureError(f"the bench stopped (exit {done.returncode}); see {folder / 'qsum_bench.log'}")
+    output = run_logged(["vvp", "-n", str(binary), *arguments], folder, "qsum_bench.log")
+    if "FATAL" in output:
+        raise MeasureError(f"the bench stopped; see {folder / 'qsum_bench.log'}")
     return output
 
 

@@ -4,12 +4,12 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
 from loop.run import run_bench
 from measure import MeasureError
+from qsum import run_logged
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "qsum" / "flow" / "config.mk"
@@ -81,14 +81,6 @@ def derate(sdc_text):
     return found
 
 
-def run(command, folder, log, environment=None):
-    with open(folder / log, "w") as handle:
-        done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=environment)
-    if done.returncode != 0:
-        raise MeasureError(f"{Path(command[0]).name} failed (exit {done.returncode}); see {folder / log}")
-    return (folder / log).read_text()
-
-
 def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
@@ -100,7 +92,7 @@ def main():
     # Yosys's abc can hang where TMPDIR is long, so the flow gets /tmp.
     environment = dict(os.environ, TMPDIR="/tmp")
     print(f"qsum_flow: stock flow on {PLATFORM}, {CORES} cores, in {folder}", flush=True)
-    run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"QSUM_ROOT={ROOT}",
+    run_logged(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"QSUM_ROOT={ROOT}",
          f"WORK_HOME={folder}", f"NUM_CORES={CORES}"], folder, "flow.log", environment)
     results = folder / "results" / PLATFORM / "qsum" / "base"
     metrics_path = folder / "logs" / PLATFORM / "qsum" / "base" / "5_2_route.json"
@@ -119,7 +111,7 @@ def main():
     for name, liberty in CORNERS.items():
         liberty_path = Path(flow_home) / "platforms" / PLATFORM / "lib" / liberty
         timing_env = dict(environment, QSUM_LIBERTY=str(liberty_path), QSUM_RESULTS=str(results))
-        report = run(["openroad", "-exit", "-no_init", str(SLACK)], folder, f"slack_{name}.log", timing_env)
+        report = run_logged(["openroad", "-exit", "-no_init", str(SLACK)], folder, f"slack_{name}.log", timing_env)
         corners[name] = worst_slacks(report)
         print(f"qsum_flow: {name} corner, setup slack {corners[name][0]:.4f} ns, hold slack {corners[name][1]:.4f} ns",
               flush=True)

@@ -10,28 +10,6 @@ from model.run import MEASURED, MISMATCH
 FIGURE = re.compile(r"^model_(\w+) = (\S+)$")
 
 
-def read_parameters(path):
-    """Every loop model parameter from a file of 'name value' lines."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing, no such file")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
-        try:
-            if len(fields) != 2:
-                raise ValueError(line)
-            values[fields[0]] = float(fields[1])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a name and a number: {line!r}") from None
-    missing = [name for name in MEASURED + MISMATCH if name not in values]
-    if missing:
-        raise MeasureError(f"{path}: no {', '.join(missing)}")
-    return values
-
-
 def from_log(path):
     """The model parameters that model_audio's characterisation printed, as model_NAME = value."""
     path = Path(path)

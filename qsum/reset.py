@@ -2,12 +2,12 @@
 
 import os
 import re
-import subprocess
 import tempfile
 from pathlib import Path
 
 from loop.run import run_bench
 from measure import MeasureError
+from qsum import run_logged
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "qsum.sv"
@@ -38,14 +38,6 @@ def unknown_outputs(text):
     return found[0]
 
 
-def run(command, folder, log):
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (folder / log).write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise MeasureError(f"{command[0]} failed (exit {done.returncode}); see {folder / log}")
-    return done.stdout
-
-
 def synthesise(folder):
     """A gate netlist of qsum on the kit's cells, mapped at the typical corner."""
     for path in [RTL, LIBERTY, *MODELS]:
@@ -54,7 +46,7 @@ def synthesise(folder):
     netlist = folder / "qsum_gates.v"
     script = folder / "qsum_gates.ys"
     script.write_text(SYNTHESIS.format(rtl=RTL, liberty=LIBERTY, netlist=netlist))
-    run(["yosys", "-q", "-s", str(script)], folder, "yosys.log")
+    run_logged(["yosys", "-q", "-s", str(script)], folder, "yosys.log")
     if not netlist.is_file():
         raise MeasureError("yosys wrote no netlist")
     return netlist
@@ -62,9 +54,9 @@ def synthesise(folder):
 
 def reset_test(folder, name, sources):
     binary = folder / f"qsum_reset_{name}.vvp"
-    run(["iverilog", "-g2012", "-s", "qsum_reset_tb", "-o", str(binary), *map(str, sources)], folder,
+    run_logged(["iverilog", "-g2012", "-s", "qsum_reset_tb", "-o", str(binary), *map(str, sources)], folder,
         f"iverilog_{name}.log")
-    output = run(["vvp", "-n", str(binary)], folder, f"qsum_reset_{name}.log")
+    output = run_logged(["vvp", "-n", str(binary)], folder, f"qsum_reset_{name}.log")
     for line in output.splitlines():
         if line.startswith("qsum_reset_tb:"):
             print(f"  {name}: {line}", flush=True)

@@ -7,7 +7,7 @@ import pytest
 from loop.run import codes_for
 from measure import MeasureError
 from measure.average import charge_corrected
-from model.run import ModelRun, simulate_model
+from model.run import ModelRun, read_parameters, simulate_model
 from model.stimulus import tone_codes
 
 CASES = Path(__file__).parent / "cases"
@@ -15,12 +15,7 @@ needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iver
 
 
 def ideal():
-    values = {}
-    for line in (CASES / "model_ideal.txt").read_text().splitlines():
-        if line and not line.startswith("#"):
-            name, value = line.split()
-            values[name] = float(value)
-    return values
+    return read_parameters(CASES / "model_ideal.txt")
 
 
 def dc_output(tmp_path, parameters, level, name="dc", clocks=4096, settle=512):

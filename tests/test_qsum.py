@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from measure import MeasureError
-from model.run import MEASURED, MISMATCH
+from model.run import MEASURED, MISMATCH, read_parameters
 from qsum import bench, flow, params, reset
 
 CASES = Path(__file__).parent / "cases"
@@ -89,23 +89,23 @@ def test_reset_count_read_once():
 
 
 def test_parameters_of_the_bench_are_complete():
-    values = params.read_parameters(CASES / "model_tt.txt")
+    values = read_parameters(CASES / "model_tt.txt")
     assert set(values) == set(MEASURED + MISMATCH)
     assert values["cs1_f"] == pytest.approx(1e-12, rel=0.05)
 
 
 def test_parameters_missing_or_garbled_fail(tmp_path):
     with pytest.raises(MeasureError):
-        params.read_parameters(tmp_path / "none.txt")
+        read_parameters(tmp_path / "none.txt")
     text = (CASES / "model_tt.txt").read_text()
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(text.replace("rf_ohm 154691", "rf_ohm 154 691"))
     with pytest.raises(MeasureError):
-        params.read_parameters(garbled)
+        read_parameters(garbled)
     short = tmp_path / "short.txt"
     short.write_text("\n".join(line for line in text.splitlines() if not line.startswith("int2_gain")))
     with pytest.raises(MeasureError):
-        params.read_parameters(short)
+        read_parameters(short)
 
 
 def test_parameters_from_a_model_audio_log(tmp_path):

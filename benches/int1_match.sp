@@ -23,11 +23,9 @@ XRP ap b h l l h l l h 0 rf_array
 VIN a an 0
 XRN an b h l l h l l h 0 rf_array
 VICP a cp 0
-XRCP1 cp cpm h l l h l l h 0 rf_array
-XRCP2 cpm b h l l h l l h 0 rf_array
+XRCP cp b h l l h l l h 0 rf2_array
 VICN a cn 0
-XRCN1 cn cnm h l l h l l h 0 rf_array
-XRCN2 cnm b h l l h l l h 0 rf_array
+XRCN cn b h l l h l l h 0 rf2_array
 
 * CS1 halves, P side against N side
 VCS cs 0 dc 0 ac 1

@@ -41,17 +41,13 @@ XRFP1 far fp l h h h h h h 0 rf_array
 VIFP fp s 0
 XRFN1 far fn l h h h h h h 0 rf_array
 VIFN fn s 0
-XRCP1 far cpm l h h h h h h 0 rf_array
-XRCP2 cp cpm l h h h h h h 0 rf_array
+XRCP far cp l h h h h h h 0 rf2_array
 VICP cp s 0
-XRCN1 far cnm l h h h h h h 0 rf_array
-XRCN2 cn cnm l h h h h h h 0 rf_array
+XRCN far cn l h h h h h h 0 rf2_array
 VICN cn s 0
-XRGP1 0 gp l h h h h h h 0 rf_array
-XRGP2 gnp gp l h h h h h h 0 rf_array
+XRGP gnp 0 l h h h h h h 0 rf2_array
 VIGP gnp s 0
-XRGN1 0 gn l h h h h h h 0 rf_array
-XRGN2 gnn gn l h h h h h h 0 rf_array
+XRGN gnn 0 l h h h h h h 0 rf2_array
 VIGN gnn s 0
 
 * CS1 halves, top plates driven for AC alone

@@ -60,19 +60,16 @@ XRFN HN SN S6 S5 S4 S3 S2 S1 S0 VSS rf_array
 * common-mode cancel
 * CX is high only while both bridge requests are low (int1's NOR), and 2 x RF from it
 * matches the bridge's VDD / (2 RF) common-mode step at every code
-* the copies next to the summing nodes face them with their fixed ends, so that
-* their switch capacitance stays off the summing nodes
-XRCP1 CX CXP S6 S5 S4 S3 S2 S1 S0 VSS rf_array
-XRCP2 SP CXP S6 S5 S4 S3 S2 S1 S0 VSS rf_array
-XRCN1 CX CXN S6 S5 S4 S3 S2 S1 S0 VSS rf_array
-XRCN2 SN CXN S6 S5 S4 S3 S2 S1 S0 VSS rf_array
+* each copy's switches sit at the summing node, as RF's do, so they conduct hard at both
+* CX levels and no switch capacitance hangs mid-way along the cancel path
+XRCP CX SP S6 S5 S4 S3 S2 S1 S0 VSS rf2_array
+XRCN CX SN S6 S5 S4 S3 S2 S1 S0 VSS rf2_array
 
 * summing-node common mode
 * 2 x RF to VSS balances VDD / (2 RF) in against RF, the cancel network and CS1,
 * which leaves the summing nodes at (VDD / 2 + VREF / 2) / 3, 0.35 V at 1.2 V
 * and 0.33 V at 1.08 V, where ota1's feedforward pair keeps its drain headroom
-XRGP1 VSS GP S6 S5 S4 S3 S2 S1 S0 VSS rf_array
-XRGP2 SP GP S6 S5 S4 S3 S2 S1 S0 VSS rf_array
-XRGN1 VSS GN S6 S5 S4 S3 S2 S1 S0 VSS rf_array
-XRGN2 SN GN S6 S5 S4 S3 S2 S1 S0 VSS rf_array
+* the switches face VSS, which keeps their capacitance off the summing nodes
+XRGP SP VSS S6 S5 S4 S3 S2 S1 S0 VSS rf2_array
+XRGN SN VSS S6 S5 S4 S3 S2 S1 S0 VSS rf2_array
 .ends int1_core

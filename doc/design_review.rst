@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who got only the
 requirements and the plan. A second reading of the plan and the specification raised the cases SR1 to
-SR4, and a review of the first landed netlists, benches and measurement code raised RV1 to RV5. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A case
+SR4, a review of the first landed netlists, benches and measurement code raised RV1 to RV5, and a
+review of the drawn core and the loop model raised RV6 to RV8. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A case
 marked *open* names the part of the work that will cover it and stands in ``signoff/pending``.
 
 .. list-table::
@@ -47,7 +48,7 @@ marked *open* names the part of the work that will cover it and stands in ``sign
      - The input DAC's common-mode charge follows the code, and untrimmed or over-driven cancel
        resistors leave a code-dependent common-mode current at the summing nodes.
      - CS1 is split into two 0.5 pF halves a side, so every code samples the same common-mode charge.
-       The cancel resistors are trimmed copies of RF.
+       The cancel resistors are trimmed arrays of twice RF.
      - ``loop_dc`` prints the summing nodes' common mode at -1/2, 0 and +1/2 of full scale.
    * - DR5
      - medium
@@ -183,3 +184,32 @@ marked *open* names the part of the work that will cover it and stands in ``sign
      - ``ripple_217`` and ``ripple_1k`` rows on ``model_audio`` (100 mV peak at +1/2 of full scale,
        with the worst mismatch sample), missed with that sample (design note on P/N mismatch in the
        loop model); the supply pins and the DC case are *open*.
+   * - RV6
+     - high
+     - The cancel copies' bypass NMOS sat on the node between the two copies, about (VDD + Vsum)/2
+       while CX was high, so they were barely on: the cancel pair read 2.09 RF at tt and 2.41 RF at
+       ss_cold, and its P/N mismatch was larger than RF's. With the worst of 40 samples the model read
+       66.6 to 72.5 dB at -6 dBFS and -76 to -80 dBFS of PVDD ripple.
+     - Each cancel resistor is one array of twice RF (rf2_array) with its switches at the summing node,
+       where they conduct hard at both CX levels, and the resistor to VSS is one such array with its
+       switches at VSS. RF and these arrays are rppd at w = 2 um (design note on P/N mismatch in the
+       loop model, attempt 2).
+     - ``model_audio`` prints the cancel resistor over 2 x RF with CX high and low, and each resistor's
+       P/N sigma over 40 samples, at every corner; ``sndr``, ``ripple_217`` and ``ripple_1k`` rows with
+       the worst of 40 samples at every corner.
+   * - RV7
+     - medium
+     - Swapping the cancel resistors between the summing nodes every clock brings \|Q\|'s content near
+       fs/2 into the band (rebuilt from CI records: 68.6 dB at ss_hot).
+     - Not built. Mismatch shaping, if ever needed, rotates only on clocks where the element is in use.
+     - The design note on P/N mismatch in the loop model names the rebuilt figures.
+   * - RV8
+     - medium
+     - The cancel current lagged about 210 ns (14 switches of 110 um, 2.7 pF, on the node between the
+       copies), but the model ran the CX term through RF's 10 ns lag, so the common-mode charge left
+       at each change of \|Q\| did not show.
+     - The cancel path has no switch capacitance midway (RV6). The cancel resistor's lag is
+       characterised, and the model filters the CX term with it.
+     - ``model_audio`` prints ``model_cancel_delay_s`` at every corner, and ``tests/test_model.py`` checks
+       that the CX term passes through that lag; ``loop_dc`` prints the summing nodes' common-mode peak
+       and ota1's input range at each corner's supply.

@@ -5,8 +5,8 @@
 # NMOS and PMOS switches, then CI1 and the four CS1 halves. Matched pairs of ota1 are split
 # into units in ABBA order (the input pair ABBAABBA) with a dummy at each end, the CS1 halves
 # sit in the order PA NA NB PB about one centre, and CI1's two capacitors side by side.
-# Right stack: the ten rf_array copies in five P/N pairs, interdigitated piece by piece and
-# switch by switch, with their bypass switches in one row below the resistors.
+# Right stack: RF and the cancel and VSS arrays of twice RF in three P/N pairs, interdigitated
+# piece by piece and switch by switch, with their bypass switches in one row below the resistors.
 # Every net runs on Metal3 tracks in the channel beside its row, joined across channels by
 # Metal4 spines; the summing nodes and the outputs take the outer tracks of each channel.
 
@@ -127,8 +127,9 @@ proc piece {row x0 name kind w l bottom top} {
     set height [expr {$l + 0.86}]
     lappend devices [list $row $name $kind [list $w $l] $x0 0]
     set channel [dict get [row_info $row] down]
-    add_pin $row $channel $bottom [expr {$cx - 1.0}] 0.19 head:$cx
-    add_pin $row $channel $top [expr {$cx + 1.0}] [expr {$height - 0.19}] head:$cx
+    set side [expr {max(1.0, $w / 2.0 + 0.5)}]
+    add_pin $row $channel $bottom [expr {$cx - $side}] 0.19 head:$cx
+    add_pin $row $channel $top [expr {$cx + $side}] [expr {$height - 0.19}] head:$cx
 }
 
 # MIM capacitor, plates dropped on Metal4 into the channel below
@@ -183,24 +184,35 @@ proc row_info {name} {
 define_row switches rc1 {}
 define_row resistors {} rc1
 
-# Each array names the nets of its ends A and B; in rf_array the fixed part's end F is N6.
-# forward puts A at the left, reverse puts B there. The pairs are ordered so that ends
-# which two pairs share (GP, CXP) lie together, and every summing-node end lies within
-# two pairs of the spine column at the left.
+# Each array names the nets of its ends A and B; in rf_array and rf2_array the fixed part's end
+# F is N6. forward puts A at the left, reverse puts B there. Every summing-node end lies at the
+# left of its pair, so the summing nodes' tracks stay short. The cancel pair's switches sit at
+# its summing-node end and the VSS pair's at VSS, as in the schematic.
 set pairs {
-    {RFP  {A HP  B SP}   RFN  {A HN  B SN}   reverse}
-    {RGP2 {A SP  B GP}   RGN2 {A SN  B GN}   reverse}
-    {RCP2 {A SP  B CXP}  RCN2 {A SN  B CXN}  forward}
-    {RCP1 {A CX  B CXP}  RCN1 {A CX  B CXN}  reverse}
-    {RGP1 {A VSS B GP}   RGN1 {A VSS B GN}   reverse}
+    {RFP {A HP B SP}  RFN {A HN B SN}  reverse rf}
+    {RCP {A CX B SP}  RCN {A CX B SN}  reverse rf2}
+    {RGP {A SP B VSS} RGN {A SN B VSS} forward rf2}
 }
-# rppd at w = 1 um: a 32-LSB piece is 69.51 um, so each carries its own heads
-set long 69.51
-set rf_pieces [list \
+# rppd at w = 2 um: a 32-LSB piece is 138.46 um, so each carries its own heads
+set piece_width 2.0
+set long 138.46
+dict set pieces_of rf [list \
     $long A j1  $long j1 j2  $long j2 j3  $long j3 j4  $long j4 j5  $long j5 j6  $long j6 j7 \
-    1.91 j7 F  $long N6 j8  $long j8 N5 \
-    $long N5 N4  34.62 N4 N3  17.17 N3 N2  8.45 N2 N1  4.09 N1 N0  1.91 N0 B]
+    4.07 j7 F  $long N6 j8  $long j8 N5 \
+    $long N5 N4  69.10 N4 N3  34.41 N3 N2  17.07 N2 N1  8.40 N1 N0  4.07 N0 B]
+set fixed2 {}
+set previous A
+for {set k 1} {$k <= 14} {incr k} {
+    lappend fixed2 $long $previous j$k
+    set previous j$k
+}
+dict set pieces_of rf2 [concat $fixed2 [list \
+    8.40 j14 F  $long N6 j15  $long j15 j16  $long j16 j17  $long j17 N5 \
+    $long N5 j18  $long j18 N4  $long N4 N3  69.10 N3 N2  34.41 N2 N1  17.07 N1 N0  8.40 N0 B]]
 set rf_switches {6 N6 N5  5 N5 N4  4 N4 N3  3 N3 N2  2 N2 N1  1 N1 N0  0 N0 B}
+# bypass switch width and fingers of each array
+dict set switch_of rf {110 22}
+dict set switch_of rf2 {20 4}
 
 proc reverse_triples {items} {
     set triples {}
@@ -214,35 +226,42 @@ proc array_net {array node ends} {
     return ${array}_$node
 }
 
-set switch_slot 13.32
-set piece_pitch [expr {14 * $switch_slot / 32.0}]
+# the switches of a pair sit below its trim segments, at its B end
+set piece_pitch [expr {$piece_width + 4.83}]
 set right_x 0.0
 foreach pair $pairs {
-    lassign $pair p p_ends n n_ends order
-    set pieces $rf_pieces
+    lassign $pair p p_ends n n_ends order kind
+    set pieces [dict get $pieces_of $kind]
     set bits $rf_switches
+    lassign [dict get $switch_of $kind] switch_w switch_nf
+    set switch_slot [expr {[lindex [mos_size n $switch_w 0.13 $switch_nf] 0] + 1.8}]
+    set switches_width [expr {2 * [llength $bits] / 3 * $switch_slot}]
+    set pieces_width [expr {2.0 + 2 * [llength $pieces] / 3 * $piece_pitch}]
+    set pair_width [expr {max($switches_width, $pieces_width)}]
     if {$order eq "reverse"} {
         set pieces [reverse_triples $pieces]
         set bits [reverse_triples $bits]
+        set slot $right_x
+    } else {
+        set slot [expr {$right_x + $pair_width - $switches_width}]
     }
     set index 0
     foreach {length from to} $pieces {
         foreach array [list $p $n] ends [list $p_ends $n_ends] {
             set x [expr {round(($right_x + 2.0 + $index * $piece_pitch) / 0.01) * 0.01}]
-            piece resistors $x R${array}_$index rppd 1.0 $length \
+            piece resistors $x R${array}_$index rppd $piece_width $length \
                 [array_net $array $from $ends] [array_net $array $to $ends]
             incr index
         }
     }
-    set slot $right_x
     foreach {bit d s} $bits {
         foreach array [list $p $n] ends [list $p_ends $n_ends] {
-            mos switches $slot S${array}_$bit n 110 0.13 22 \
+            mos switches $slot S${array}_$bit n $switch_w 0.13 $switch_nf \
                 [array_net $array $d $ends] S$bit [array_net $array $s $ends]
             set slot [expr {$slot + $switch_slot}]
         }
     }
-    set right_x $slot
+    set right_x [expr {$right_x + $pair_width}]
 }
 taps switches n 0 $right_x VSS
 set right_width $right_x

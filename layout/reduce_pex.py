@@ -28,7 +28,7 @@ NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.IGNORECAS
 QUIET = {"VDD", "VSS", "VREF", "S6", "S5", "S4", "S3", "S2", "S1", "S0"}
 GROUND = "VSS"
 DECOUPLE_BELOW = 1e-15
-# nodes inside the RF arrays: those of the rf_array copies (XRFP to XRGN2) and those that Magic
+# nodes inside the RF arrays: those of the array instances (XRFP to XRGN) and those that Magic
 # names by position (the junctions of the series pieces, each resistor body and floating metal)
 INNER_PREFIXES = ("xr", "net_")
 

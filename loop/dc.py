@@ -3,15 +3,18 @@
 import os
 import re
 import subprocess
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from loop.run import FULL_SCALE, PERIOD, Run, codes_for, edge_time, run_bench, simulate
+from loop.run import FULL_SCALE, PERIOD, ROOT, Run, codes_for, edge_time, run_bench, simulate
 from measure import MeasureError
 from measure.average import charge_corrected, sliding_corrected, sliding_windows, window_average
+from measure.common_mode import band_edges, range_margin, span_extremes
 from measure.trim import REFERENCE_CODE, TRIM_TARGET, balance_gain, tracking_error, trim_code
+from model.char_int1 import BIAS_DEVICES, design_sum_level
 from model.characterise import characterise
 from model.run import ModelRun, simulate_model
 
@@ -26,10 +29,21 @@ RF_CODES = [0, 5, 54, 119, 127]
 SAMPLE_BEFORE_EDGE = 2e-9
 MODEL_SETTLE = 512
 MODEL_WINDOW = 8192
+CM_SWEEP_LOW = -0.4
+CM_SWEEP_STEP = 0.01
+# gmin stepping at the sweep's ends can print a singular-matrix warning on the way to a solution,
+# so only errors and aborted analyses count as failures
+FAILURE = re.compile(r"(?i)\berror\b|aborted|timestep too small")
 
 
 def window_starts():
     return [edge_time(SETTLE + index) - SAMPLE_BEFORE_EDGE for index in range(STARTS)]
+
+
+def window_span():
+    """From the first window's start to the last window's end."""
+    starts = window_starts()
+    return starts[0], starts[-1] + WINDOW * PERIOD
 
 
 def output_and_state(run):
@@ -37,14 +51,22 @@ def output_and_state(run):
     return data["time"], data["v(hp)"] - data["v(hn)"], data["v(x1.y1p)"] - data["v(x1.y1n)"]
 
 
+def summing_common(run):
+    data = run.data
+    return data["time"], (data["v(x1.xint1.xcore.sp)"] + data["v(x1.xint1.xcore.sn)"]) / 2
+
+
 def averaged_output(run):
     """Charge-corrected output averaged over sliding windows, and the summing nodes' common mode."""
-    data = run.data
-    starts = window_starts()
-    corrected, _ = sliding_corrected(*output_and_state(run), starts, WINDOW, PERIOD, INTEGRATOR_RATIO)
-    stop = starts[-1] + WINDOW * PERIOD
-    common = window_average(data["time"], (data["v(x1.xint1.xcore.sp)"] + data["v(x1.xint1.xcore.sn)"]) / 2, starts[0], stop)
+    corrected, _ = sliding_corrected(*output_and_state(run), window_starts(), WINDOW, PERIOD, INTEGRATOR_RATIO)
+    common = window_average(*summing_common(run), *window_span())
     return corrected, common
+
+
+def common_peaks(runs):
+    """Highest and lowest common mode of the summing nodes over the windows' span of every run."""
+    extremes = [span_extremes(*summing_common(run), *window_span()) for run in runs]
+    return max(high for high, _ in extremes), min(low for _, low in extremes)
 
 
 def trim_window(run, level):
@@ -104,6 +126,67 @@ def rf_table(folder, header, netlist, temperature, supply):
     return dict(zip(RF_CODES, values))
 
 
+def gain_floor():
+    """ota1's open-loop gain limit in dB, from the specification's ota1_gain row."""
+    with open(ROOT / "signoff" / "demure_bridge.limits.toml", "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    for row in rows:
+        if row.get("name") == "ota1_gain":
+            return float(row["min"])
+    raise MeasureError("the specification has no ota1_gain row")
+
+
+def ota1_cm_range(folder, header, netlist, temperature, supply, floor, inside):
+    """ota1's input common-mode band around the level inside where its open-loop DC gain is at least floor."""
+    count = int(round((supply - CM_SWEEP_LOW) / CM_SWEEP_STEP)) + 1
+    levels = [round(CM_SWEEP_LOW + index * CM_SWEEP_STEP, 6) for index in range(count)]
+    lines = [f"* ota1 input common mode at {temperature:g} C", f".include {header}", f".temp {temperature:g}",
+             f".include {netlist}", ".options num_threads=1", "",
+             "* bias devices and VCM divider of ota1_ac",
+             f"VSUPPLY vdd 0 {supply:g}",
+             *BIAS_DEVICES, "",
+             "* input common mode, with a servo that nulls the differential output",
+             "* Its 1e6 s time constant closes it at DC and leaves it open at 1 Hz.",
+             "VIC ic 0 0",
+             "BERR err 0 v = v(outp) - v(outn)",
+             "RERR err errf 1meg",
+             "CERR errf 0 1",
+             "EINP inp_s ic errf 0 -5",
+             "EINN inn_s ic errf 0 5",
+             "VAP inp inp_s dc 0 ac 0.5",
+             "VAN inn inn_s dc 0 ac 0.5 180", "",
+             "* ota1 with its own common-mode loop closed",
+             "* The outputs are left unloaded, because their loads in ota1_ac are capacitors only.",
+             "XOTA inp inn outp outn ib1 vcm vdd 0 cmo cmo ota1", "",
+             ".control",
+             f"foreach level {' '.join(f'{level:g}' for level in levels)}",
+             "  alter vic dc = $level",
+             # a failed step must leave no vectors behind for the next echo to print
+             "  destroy all",
+             "  ac lin 1 1 1",
+             "  let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))",
+             "  echo cm_gain $level $&gain",
+             "end",
+             "quit", ".endc", ".end"]
+    path = folder / f"ota1_cm_{temperature:g}c.sp"
+    path.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (folder / f"{path.stem}.log").write_text(done.stdout + done.stderr)
+    points = re.findall(r"(?m)^cm_gain (\S+) (\S+)\s*$", done.stdout)
+    failure = FAILURE.search(done.stdout + done.stderr)
+    if done.returncode != 0 or failure or len(points) != len(levels):
+        reason = failure.group(0) if failure else f"{len(points)} of {len(levels)} points"
+        raise MeasureError(f"ota1 common-mode sweep failed ({reason}); see {path.stem}.log")
+    try:
+        swept = np.array([[float(level), float(gain)] for level, gain in points])
+    except ValueError as error:
+        raise MeasureError(f"ota1 common-mode sweep printed a garbled value ({error}); see {path.stem}.log") from None
+    if not np.allclose(swept[:, 0], levels, rtol=0, atol=1e-9):
+        raise MeasureError(f"ota1 common-mode sweep printed levels out of step; see {path.stem}.log")
+    return band_edges(swept[:, 0], swept[:, 1], floor, inside)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
@@ -120,11 +203,21 @@ def main():
             print(f"rf_code{code}_{table_temperature:g}c_kohm = {kohm:.4f}")
 
     # solve the loop gain at the reference code from the charge balance of two runs
-    print("trim: two runs at the reference code", flush=True)
-    high, low = simulate(trim_runs(trim_supply, trim_temperature), folder)
+    # sweep ota1's input common mode on a free core while they run
+    # ota1's gain can dip and recover near the top of its range, so the band is the one that holds
+    # the summing nodes' level set by RF, the cancel network and the VSS pair
+    print("trim: two runs at the reference code, and ota1's input common-mode range", flush=True)
+    summing_level = design_sum_level(supply, reference)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        band = pool.submit(ota1_cm_range, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                           temperature, supply, gain_floor(), summing_level)
+        high, low = simulate(trim_runs(trim_supply, trim_temperature), folder)
+        cm_low, cm_high = band.result()
     measured, code = solve_trim(high, low, reference)
     print(f"trim_gain_ref = {measured:.5f}")
     print(f"trim_code = {code}")
+    print(f"ota1_cm_low_mv = {1000 * cm_low:.1f}")
+    print(f"ota1_cm_high_mv = {1000 * cm_high:.1f}")
 
     # run the DC points, and the trim check where the corner is away from the trim conditions
     # characterise the blocks for the model while the DC points run
@@ -150,6 +243,12 @@ def main():
         judged.append((level, level * FULL_SCALE, output))
     error, _ = tracking_error(judged, FULL_SCALE)
     print(f"track_err_pct = {error:.4f}")
+
+    # peaks of the summing nodes' common mode against ota1's range
+    peak_high, peak_low = common_peaks(points)
+    print(f"sum_cm_peak_high_mv = {1000 * peak_high:.2f}")
+    print(f"sum_cm_peak_low_mv = {1000 * peak_low:.2f}")
+    print(f"sum_cm_margin_mv = {1000 * range_margin(cm_low, cm_high, peak_low, peak_high):.1f}")
 
     # the model at the same inputs and trim code, against the transistors
     print("model at the same inputs and trim code", flush=True)

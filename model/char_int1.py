@@ -21,11 +21,12 @@ CODES = 127
 BAND = (20.0, 20e3)
 BRIDGE_OHM = 1.5
 
-# The cancel pair is two copies of RF, so the summing nodes' common-mode current does not
+# The cancel resistor is twice RF, so the summing nodes' common-mode current does not
 # depend on the share of zeros in the bridge's output; half is taken for the average levels.
 ZERO_SHARE = 0.5
 
-# far-end current of rf_array for its lag, two frequencies to show that it is first order
+# near-end current of RF and of the cancel resistor for their lags, two frequencies to show
+# that each is first order
 DELAY_FREQUENCIES = (100e3, 200e3)
 
 # CS1's sampled noise is integrated from well below to well above its switches' corner
@@ -35,6 +36,17 @@ SAMPLED_RANGE = (1e3, 1e12)
 GAIN_PHASES = (2, 1)
 GAIN_SIDES_MV = (0, 150, -150)
 
+# the bias cell's devices that feed IB1 and VCM, placed in the benches as ota1_ac places them
+BIAS_DEVICES = [
+    "IREF vdd ibias 10u",
+    "XMNREF ibias ibias 0 0 sg13_lv_nmos w=8u l=2u ng=4",
+    "XMNPD pd ibias 0 0 sg13_lv_nmos w=8u l=2u ng=4",
+    "XMPPD pd pd vdd vdd sg13_lv_pmos w=16u l=2u ng=4",
+    "XMP1 ib1 pd vdd vdd sg13_lv_pmos w=16u l=2u ng=4",
+    "XRTOP vdd vcm 0 rhigh w=0.5u l=80u",
+    "XRBOT vcm 0 0 rhigh w=0.5u l=80u",
+]
+
 # plausible ranges, to catch a deck that ran but measured the wrong thing
 LIMITS = {
     "cs1_f": (0.5e-12, 2e-12),
@@ -43,6 +55,7 @@ LIMITS = {
     "rcancel_ohm": (160e3, 600e3),
     "rvss_ohm": (160e3, 600e3),
     "rf_delay_s": (1e-12, 1e-6),
+    "cancel_delay_s": (1e-12, 1e-6),
     "sum_cm_v": (0.1, 0.6),
     "ota1_gain": (10.0, 1e6),
     "ota1_ugb_hz": (1e6, 3e9),
@@ -148,6 +161,26 @@ def chord_resistance(far_low, far_high, current_low, current_high):
         raise MeasureError(f"the current {current_low:g} to {current_high:g} A does not rise with the "
                            f"far end from {far_low:g} to {far_high:g} V")
     return (far_high - far_low) / (current_high - current_low)
+
+
+def cancel_ratio(far, near, rf_current, cancel_current):
+    """Cancel resistor over 2 x RF, each from one far-end level to the summing node."""
+    values = (far, near, rf_current, cancel_current)
+    if not all(math.isfinite(value) for value in values) or far == near:
+        raise MeasureError(f"no resistance ratio from {values}")
+    rf, cancel = (far - near) / rf_current, (far - near) / cancel_current
+    if rf <= 0 or cancel <= 0:
+        raise MeasureError(f"RF {rf:.4g} ohm and the cancel resistor {cancel:.4g} ohm from {far:g} V to "
+                           f"{near:g} V: a current flows the wrong way")
+    return cancel / (2 * rf)
+
+
+def pn_sigma(values):
+    """Standard deviation of P/N mismatch samples, at least two of them."""
+    values = list(values)
+    if len(values) < 2 or not all(isinstance(value, float) and math.isfinite(value) for value in values):
+        raise MeasureError(f"no spread from the samples {values}")
+    return float(np.std(values, ddof=1))
 
 
 def switched_balance(conductance, level, capacitance, reference):
@@ -286,14 +319,12 @@ def _resistor_lines(supply, near):
         f"XRF far rfb {trim} rf_array",
         "VIRF rfb near 0",
         "",
-        "* cancel resistor from CX, the copies facing each other",
-        f"XRC1 far cm {trim} rf_array",
-        f"XRC2 cb cm {trim} rf_array",
+        "* cancel resistor from CX, its switches at the summing node",
+        f"XRC far cb {trim} rf2_array",
         "VIRC cb near 0",
         "",
-        "* resistor to VSS",
-        f"XRG1 0 gm {trim} rf_array",
-        f"XRG2 gb gm {trim} rf_array",
+        "* resistor to VSS, its switches at VSS",
+        f"XRG gb 0 {trim} rf2_array",
         "VIRG gb near 0",
         "",
     ]
@@ -328,10 +359,12 @@ def passives_deck(header, netlist, corner, caps):
               "print rf_lo rf_hi rc_lo rc_hi rg",
               "ac lin 1 {0:g} {0:g}".format(DELAY_FREQUENCIES[0]),
               "let rf_phase_lo = ph(i(virf))",
-              "print rf_phase_lo",
+              "let rc_phase_lo = ph(i(virc))",
+              "print rf_phase_lo rc_phase_lo",
               "ac lin 1 {0:g} {0:g}".format(DELAY_FREQUENCIES[1]),
               "let rf_phase_hi = ph(i(virf))",
-              "print rf_phase_hi",
+              "let rc_phase_hi = ph(i(virc))",
+              "print rf_phase_hi rc_phase_hi",
               f"ac lin 1 {frequency:g} {frequency:g}"]
     lines += [f"let cap_{name} = imag(i(vc_{name})) / (2 * pi * {frequency:g})" for name in names]
     lines += ["print " + " ".join(f"cap_{name}" for name in names), ".endc", ".end"]
@@ -344,13 +377,7 @@ def _core_bench(corner, phase, far_level, cx_level, noise_input=False, probes=Fa
     lines = [
         "* supplies and bias, the bias cell's devices for IB1 and VCM",
         f"VDD vdd 0 {supply:g}",
-        "IREF vdd ibias 10u",
-        "XMNREF ibias ibias 0 0 sg13_lv_nmos w=8u l=2u ng=4",
-        "XMNPD pd ibias 0 0 sg13_lv_nmos w=8u l=2u ng=4",
-        "XMPPD pd pd vdd vdd sg13_lv_pmos w=16u l=2u ng=4",
-        "XMP1 ib1 pd vdd vdd sg13_lv_pmos w=16u l=2u ng=4",
-        "XRTOP vdd vcm 0 rhigh w=0.5u l=80u",
-        "XRBOT vcm 0 0 rhigh w=0.5u l=80u",
+        *BIAS_DEVICES,
         "XCVCM vcm 0 cap_cmim w=20u l=20u",
         f"VREFS vrefs 0 {reference:g}",
         "RREF vrefs vref 20",
@@ -574,8 +601,7 @@ def mismatch_deck(header_file, netlist, corner, caps):
     for side in SIDES:
         lines += [f"* side {side}: RF, cancel resistor",
                   f"XRF{side} far rf{side} {trim} rf_array", f"VIRF{side} rf{side} near 0",
-                  f"XRC1{side} far cm{side} {trim} rf_array", f"XRC2{side} cb{side} cm{side} {trim} rf_array",
-                  f"VIRC{side} cb{side} near 0"]
+                  f"XRC{side} far cb{side} {trim} rf2_array", f"VIRC{side} cb{side} near 0"]
     lines += ["", "* CS1 halves, each side's pair driven through one probe", "VCAP cap 0 dc 0 ac 1"]
     for side in SIDES:
         lines.append(f"VCS1{side} cap cs1{side} 0")
@@ -713,14 +739,18 @@ def _corner(corner):
 
 def _passives(text, corner, caps):
     supply = corner["vdd"]
-    values = printed_values(text, ["rf_lo", "rf_hi", "rc_lo", "rc_hi", "rg", "rf_phase_lo", "rf_phase_hi"])
+    values = printed_values(text, ["rf_lo", "rf_hi", "rc_lo", "rc_hi", "rg", "rf_phase_lo", "rf_phase_hi",
+                                   "rc_phase_lo", "rc_phase_hi"])
     near = design_sum_level(supply, corner["vref"])
     rvss = -near / values["rg"] if values["rg"] < 0 else math.nan
-    delays = [lag_time_constant(frequency, values[name])
-              for frequency, name in zip(DELAY_FREQUENCIES, ("rf_phase_lo", "rf_phase_hi"))]
-    if abs(delays[1] / delays[0] - 1) > 0.05:
-        raise MeasureError(f"RF's lag is {delays[0]:.4g} s at {DELAY_FREQUENCIES[0]:g} Hz and {delays[1]:.4g} s "
-                           f"at {DELAY_FREQUENCIES[1]:g} Hz, not first order")
+    lags = {}
+    for part, label in (("rf", "RF"), ("rc", "the cancel resistor")):
+        delays = [lag_time_constant(frequency, values[f"{part}_phase_{end}"])
+                  for frequency, end in zip(DELAY_FREQUENCIES, ("lo", "hi"))]
+        if abs(delays[1] / delays[0] - 1) > 0.05:
+            raise MeasureError(f"the lag of {label} is {delays[0]:.4g} s at {DELAY_FREQUENCIES[0]:g} Hz and "
+                               f"{delays[1]:.4g} s at {DELAY_FREQUENCIES[1]:g} Hz, not first order")
+        lags[part] = delays[0]
     names = [name.lower() for group in caps.values() for name, _, _ in group]
     each = printed_values(text, [f"cap_{name}" for name in names])
     halves = {name: each[f"cap_{name.lower()}"] for group in caps.values() for name, _, _ in group}
@@ -735,7 +765,10 @@ def _passives(text, corner, caps):
         "rf_ohm": _checked("rf_ohm", chord_resistance(0.0, supply, values["rf_lo"], values["rf_hi"])),
         "rcancel_ohm": _checked("rcancel_ohm", chord_resistance(0.0, supply, values["rc_lo"], values["rc_hi"])),
         "rvss_ohm": _checked("rvss_ohm", rvss),
-        "rf_delay_s": _checked("rf_delay_s", delays[0]),
+        "rf_delay_s": _checked("rf_delay_s", lags["rf"]),
+        "cancel_delay_s": _checked("cancel_delay_s", lags["rc"]),
+        "cancel_ratio_high": cancel_ratio(supply, near, values["rf_hi"], values["rc_hi"]),
+        "cancel_ratio_low": cancel_ratio(0.0, near, values["rf_lo"], values["rc_lo"]),
     }, halves
 
 
@@ -796,6 +829,10 @@ def characterise(folder, header, netlist, corner, mismatch=True):
     conductance = 1 / results["rf_ohm"] + 1 / results["rcancel_ohm"] + 1 / results["rvss_ohm"]
     level = switched_balance(conductance, (sp + sn) / 2, results["cs1_f"], corner["vref"])
     results["sum_cm_v"] = _checked("sum_cm_v", level)
+    print(f"char_int1: RF lag {results['rf_delay_s'] * 1e9:.2f} ns, cancel resistor lag "
+          f"{results['cancel_delay_s'] * 1e9:.2f} ns", flush=True)
+    print(f"cancel_ratio_cx_high = {results['cancel_ratio_high']:.5f}")
+    print(f"cancel_ratio_cx_low = {results['cancel_ratio_low']:.5f}")
     if mismatch:
         samples = printed_values(printed["int1_mismatch"], ["rf_pn", "cancel_pn", "cs1_pn"], count=len(SEEDS))
         worst = worst_sample(samples)
@@ -803,6 +840,8 @@ def characterise(folder, header, netlist, corner, mismatch=True):
             results[name] = _checked(name, values[worst])
             print(f"char_int1: {name} worst {100 * worst_signed(values):+.3f}%, {100 * values[worst]:+.3f}% in "
                   f"seed {SEEDS[worst]}", flush=True)
+        for name in ("rf_pn", "cancel_pn"):
+            print(f"{name}_sigma_pct = {100 * pn_sigma(samples[name]):.4f}")
     else:
         results.update(rf_pn=0.0, cancel_pn=0.0, cs1_pn=0.0)
     print(f"char_int1: CS1 {results['cs1_f'] * 1e12:.4f} pF, CI1 {results['ci1_f'] * 1e12:.4f} pF, "

@@ -19,7 +19,7 @@ module demure_loop (
   endfunction
 
   real period, vref, vdd, pvdd, ripple_v, ripple_hz;
-  real cs1, ci1, rf, rcancel, rvss, sum_cm, rf_delay;
+  real cs1, ci1, rf, rcancel, rvss, sum_cm, rf_delay, cancel_delay;
   real ota1_gain, ota1_ugb, ota1_offset;
   real int2_gain, int2_keep;
   real vq_y1_pos, vq_y1_neg, vq_y2_pos, vq_y2_neg;
@@ -43,7 +43,7 @@ module demure_loop (
   real dump_share;
 
   // loop state
-  real y1, y2, i_lag, i_load, time_now;
+  real y1, y2, i_lag, i_cancel, i_load, time_now;
   int code_held;
   int code_sampled;
 
@@ -61,6 +61,7 @@ module demure_loop (
     rvss = param("rvss_ohm");
     sum_cm = param("sum_cm_v");
     rf_delay = param("rf_delay_s");
+    cancel_delay = param("cancel_delay_s");
     ota1_gain = param("ota1_gain");
     ota1_ugb = param("ota1_ugb_hz");
     ota1_offset = param("ota1_offset_v");
@@ -119,6 +120,7 @@ module demure_loop (
     y1 = 0;
     y2 = 0;
     i_lag = 0;
+    i_cancel = 0;
     i_load = 0;
     time_now = 0;
     q = 2'b00;
@@ -169,27 +171,36 @@ module demure_loop (
     return to_n - to_p;
   endfunction
 
-  // run one stretch of constant bridge drive: the RF lag, CI1, the receiver and the output area
+  // charge a first-order lag passes in a stretch of constant drive, and its current at the end
+  task automatic lag(input real drive, input real length, input real delay, inout real current,
+                     output real charge);
+    real settle;
+    settle = $exp(-length / delay);
+    charge = drive * length + (current - drive) * delay * (1 - settle);
+    current = drive + (current - drive) * settle;
+  endtask
+
+  // run one stretch of constant bridge drive: the RF and cancel lags, CI1, the receiver and the output area
   real area;
   task automatic stretch(input int drive_p, input int drive_n, input real length, input real noise_v);
-    real supply, v_hp, v_hn, v_cx, drive, v_d, node, settle, lag_charge, load_final, decay;
+    real supply, v_hp, v_hn, v_cx, drive, cancel, rf_charge, cancel_charge, v_d, node, load_final, decay;
     supply = pvdd + ripple_v * $sin(2 * 3.141592653589793 * ripple_hz * time_now);
     v_hp = pin_level(drive_p, i_load, supply);
     v_hn = pin_level(drive_n, -i_load, supply);
     v_cx = (drive_p == 0 && drive_n == 0) ? vdd : 0;
 
-    // bridge and cancel drive through the RF lines, with the continuous-time noise in series
-    drive = (v_hp + noise_v / 2) / rf_p - (v_hn - noise_v / 2) / rf_n + v_cx * (1 / rc_p - 1 / rc_n);
-    settle = $exp(-length / rf_delay);
-    lag_charge = drive * length + (i_lag - drive) * rf_delay * (1 - settle);
-    i_lag = drive + (i_lag - drive) * settle;
+    // bridge drive through RF with the continuous-time noise in series, and CX through the cancel resistors
+    drive = (v_hp + noise_v / 2) / rf_p - (v_hn - noise_v / 2) / rf_n;
+    cancel = v_cx * (1 / rc_p - 1 / rc_n);
+    lag(drive, length, rf_delay, i_lag, rf_charge);
+    lag(cancel, length, cancel_delay, i_cancel, cancel_charge);
 
     // summing nodes away from ground: ota1's finite gain and offset, and the common mode
     // through unequal sides
     v_d = -y1 / ota1_gain + ota1_offset;
     node = -(sum_cm + v_d / 2) * g_p + (sum_cm - v_d / 2) * g_n;
 
-    y1 = clip(y1 - (lag_charge + node * length) / ci1);
+    y1 = clip(y1 - (rf_charge + cancel_charge + node * length) / ci1);
 
     // receiver, 32 ohm and its inductor
     load_final = (v_hp - v_hn) / rload;

@@ -17,7 +17,7 @@ SOURCES = [ROOT / "model" / "demure_loop.sv", ROOT / "model" / "loop_tb.sv"]
 COLUMNS = ["code", "q", "y1_v", "y2_v", "out_v"]
 
 # parameters that the block benches of a corner supply
-MEASURED = ["cs1_f", "ci1_f", "rf_ohm", "rcancel_ohm", "rvss_ohm", "sum_cm_v", "rf_delay_s",
+MEASURED = ["cs1_f", "ci1_f", "rf_ohm", "rcancel_ohm", "rvss_ohm", "sum_cm_v", "rf_delay_s", "cancel_delay_s",
             "ota1_gain", "ota1_ugb_hz", "ota1_offset_v", "noise_white_v2hz", "noise_flicker_v2", "ktc_v2",
             "int2_gain", "int2_keep", "vq_y1_pos_v", "vq_y1_neg_v", "vq_y2_pos_v", "vq_y2_neg_v",
             "decision_s", "dead_s", "rp_ohm", "rn_ohm", "diode_v"]

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from model.char_int1 import (bypass_levels, capacitors, chord_resistance, fit_white_flicker, instance,
-                             integrate_spectrum, lag_time_constant, mismatch_header, printed_values,
+from model.char_int1 import (bypass_levels, cancel_ratio, capacitors, chord_resistance, fit_white_flicker, instance,
+                             integrate_spectrum, lag_time_constant, mismatch_header, pn_sigma, printed_values,
                              sampling_network, subckt_body, switched_balance, worst_sample,
                              worst_signed)
 
@@ -191,3 +191,26 @@ def test_worst_sample_takes_rf_against_cancel_in_either_order():
     assert worst_sample(reversed_samples) == 1
     with pytest.raises(MeasureError):
         worst_sample({"rf_pn": [0.001], "cancel_pn": [0.001], "cs1_pn": []})
+
+
+def test_cancel_ratio_at_both_cx_levels():
+    rf, near = 155e3, 0.35
+    cancel = 2 * rf * 1.01
+    assert cancel_ratio(1.2, near, (1.2 - near) / rf, (1.2 - near) / cancel) == pytest.approx(1.01, rel=1e-12)
+    assert cancel_ratio(0.0, near, -near / rf, -near / cancel) == pytest.approx(1.01, rel=1e-12)
+    assert cancel_ratio(0.0, near, -near / rf, -near / rf) == pytest.approx(0.5, rel=1e-12)
+    with pytest.raises(MeasureError):
+        cancel_ratio(0.0, near, near / rf, -near / cancel)
+    with pytest.raises(MeasureError):
+        cancel_ratio(near, near, 1e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        cancel_ratio(1.2, near, float("nan"), 1e-6)
+
+
+def test_pn_sigma():
+    assert pn_sigma([0.001, -0.001, 0.001, -0.001]) == pytest.approx(0.001 * (4 / 3) ** 0.5, rel=1e-12)
+    assert pn_sigma([0.002, 0.0]) == pn_sigma([0.0, 0.002]) == pytest.approx(0.002 / 2 ** 0.5, rel=1e-12)
+    with pytest.raises(MeasureError):
+        pn_sigma([0.001])
+    with pytest.raises(MeasureError):
+        pn_sigma([0.001, float("nan")])

@@ -52,6 +52,23 @@ def test_ota1_offset_reaches_output_through_noise_gain(tmp_path):
 
 
 @needs_icarus
+def test_cancel_mismatch_passes_through_the_cancel_lag(tmp_path):
+    # With the cancel current held at zero by a 1 s lag, a cancel mismatch leaves only the summing
+    # node's own current through the unequal cancel resistors, sum_cm x cancel_pn / rcancel, which
+    # the loop balances through RF: -8.25 mV at +1/2 for +5%. With a short lag CX's step cancels
+    # most of it, whatever RF's lag.
+    parameters = ideal()
+    matched = dc_output(tmp_path, parameters, 0.5, name="matched")
+    expected = -parameters["sum_cm_v"] * 0.05 * parameters["rf_ohm"] / parameters["rcancel_ohm"]
+    parameters["cancel_pn"] = 0.05
+    assert abs(dc_output(tmp_path, parameters, 0.5, name="fast") - matched) < 0.2 * abs(expected)
+    parameters["cancel_delay_s"] = 1.0
+    assert dc_output(tmp_path, parameters, 0.5, name="held") - matched == pytest.approx(expected, rel=0.05)
+    parameters["cancel_pn"] = -0.05
+    assert dc_output(tmp_path, parameters, 0.5, name="held_negative") - matched == pytest.approx(-expected, rel=0.05)
+
+
+@needs_icarus
 def test_missing_parameter_fails(tmp_path):
     parameters = ideal()
     del parameters["int2_gain"]

@@ -1,5 +1,6 @@
 """Tests of the test logic's bench, reset and flow readers"""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -99,7 +100,8 @@ def test_parameters_missing_or_garbled_fail(tmp_path):
         read_parameters(tmp_path / "none.txt")
     text = (CASES / "model_tt.txt").read_text()
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text(text.replace("rf_ohm 154691", "rf_ohm 154 691"))
+    garbled.write_text(re.sub(r"(?m)^rf_ohm (\d+)", r"rf_ohm \1 1", text, count=1))
+    assert garbled.read_text() != text
     with pytest.raises(MeasureError):
         read_parameters(garbled)
     short = tmp_path / "short.txt"

@@ -187,9 +187,10 @@ not drawn; int1_core's own wiring comes from its extraction.
 | `clkgen` | non-overlapping phases P1 (CLK low) and P2 (CLK high), early phases for bottom-plate switching, comparator strobe |
 | `guard` | power-on and missing-clock detector; holds state 0 and both integrators in reset until CLK runs, releases on a CLK edge |
 | `int1` | int1_core with its gate drive in standard cells: the DAC decode, the trim-bit inverters, the reset inverter and the cancel network's NOR of the bridge requests HPON and HNON |
-| `int1_core` | the drawn core: ota1, CI1 (8 pF a side) with reset, CS1 as two 0.5 pF halves a side and its switches, two RF arrays, the common-mode cancel network (2 x RF from CX) and 2 x RF to VSS |
+| `int1_core` | the drawn core: ota1, CI1 (8 pF a side) with reset, CS1 as two 0.5 pF halves a side and its switches, two RF arrays, the common-mode cancel resistors (2 x RF from CX) and 2 x RF to VSS |
 | `ota1` | two-stage fully differential op-amp, PMOS input, feedforward compensation, continuous-time CMFB |
-| `rf_array` | rppd trim array, seven binary segments with NMOS bypass switches |
+| `rf_array` | RF: rppd trim array at w = 2 um, seven binary segments with NMOS bypass switches |
+| `rf2_array` | trim array of twice RF for the cancel and VSS resistors, one string of bypass switches at its end B |
 | `int2` | switched-capacitor integrator (CS2/CI2 = 1/4) on a folded-cascode OTA with switched-capacitor CMFB |
 | `quant3` | two offset-storing comparators at u = y1 + 2 y2 = +50 mV and -50 mV |
 | `state_logic` | D register, TEN and TS synchronisers, state mux, Q outputs |
@@ -203,14 +204,14 @@ and stable operation at 90% density with the bridge's levels at ss_hot.
 
 `layout/int1_core.tcl` draws int1_core in one Magic script from the kit's device generators
 (`make layout`). The left stack holds ota1's NMOS, PMOS and rhigh rows, the core's switches, CI1
-and the four CS1 halves; the right stack holds the ten rf_array copies in five P/N pairs,
+and the four CS1 halves; the right stack holds RF and the cancel and VSS arrays in three P/N pairs,
 interdigitated piece by piece over one row of bypass switches. ota1's matched pairs are split into
 units in ABBA order (the input pair ABBAABBA) with dummies at each end, and the CS1 halves sit in
 the order PA NA NB PB about one centre. Nets run on Metal3 tracks in the channel beside each row and
 join across channels on Metal4; the summing nodes, the outputs and CS1's top plates take the outer
 tracks in mirrored order, and the two top plates' tracks run over the same span. Magic leaves the
 resistor marks (EXTBlock, and nSD on rhigh) out of its GDS, and `layout/resistor_marks.py` adds
-them. The core is 1193 um by 241 um.
+them. The core is 1195.5 um by 240.6 um.
 
 ![int1_core, drawn by make layout-png](doc/int1_core_layout.png)
 
@@ -231,7 +232,7 @@ bridge drive:
 
 | Part | What the model does |
 |:--|:--|
-| first integrator | CS1 dumps the code sampled in the last phase 1 in phase 2, settling with ota1's unity-gain frequency and the feedback factor CI1/(CI1 + CS1); each summing node takes its RF current from HP or HN through a first-order lag (the RF line's own delay), its cancel current from CX and its current to VSS; the summing nodes sit at -y1/A plus ota1's offset, so ota1's finite gain leaks CI1 through RF, the cancel pair, the VSS pair and CS1 (a noise gain of 3) |
+| first integrator | CS1 dumps the code sampled in the last phase 1 in phase 2, settling with ota1's unity-gain frequency and the feedback factor CI1/(CI1 + CS1); each summing node takes its RF current from HP or HN through a first-order lag (the RF line's own delay), its cancel current from CX through the cancel resistor's own lag, and its current to VSS; the summing nodes sit at -y1/A plus ota1's offset, so ota1's finite gain leaks CI1 through RF, the cancel pair, the VSS pair and CS1 (a noise gain of 3) |
 | second integrator | y2 keeps int2_keep of itself and adds int2_gain times the y1 it sampled at the end of phase 2 |
 | quantizer | each comparator trips on the line through its measured trip points on y1 and on y2, on the rising CLK edge |
 | bridge | the switch that is on leaves at the decision delay, the other enters after the dead time; a pin in the dead time sits a body-diode drop past the rail that the load current drives it to; the on switches drop I x R; PVDD may carry ripple |
@@ -241,7 +242,7 @@ bridge drive:
 Every parameter comes from block simulations at the corner and trim code of the run, through the
 corner's netlist (`model/characterise.py`); none is typed in, and the model stops when one is
 missing. `model/char_int1.py` measures CS1 and CI1 (copies of the netlist's capacitors), RF, the cancel
-and VSS resistors and RF's lag on rf_array at the code, the summing nodes' level, ota1's gain and
+and VSS resistors and the lags of RF and the cancel resistor at the code, the summing nodes' level, ota1's gain and
 unity-gain frequency in the extracted core as `ota1_ac` measures them, the core's .noise referred to
 the bridge pins and fitted as white plus 1/f, CS1's sampled noise from .noise of its switch networks,
 and the P/N mismatch of RF, the cancel pair and CS1 on 40 fixed-seed samples. `model/char_loop.py`

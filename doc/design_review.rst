@@ -182,8 +182,8 @@ marked *open* names the part of the work that will cover it and stands in ``sign
      - PVDD ripple runs on the model; *open*: pin impedance on every supply with the grounds apart
        and a DC supply-rejection row.
      - ``ripple_217`` and ``ripple_1k`` rows on ``model_audio`` (100 mV peak at +1/2 of full scale,
-       with the worst mismatch sample), missed with that sample (design note on P/N mismatch in the
-       loop model); the supply pins and the DC case are *open*.
+       with the worst mismatch sample), met at -85.5 dBFS or below in the CI run of 49730b9 (design note
+       on P/N mismatch in the loop model); the supply pins and the DC case are *open*.
    * - RV6
      - high
      - The cancel copies' bypass NMOS sat on the node between the two copies, about (VDD + Vsum)/2
@@ -195,8 +195,9 @@ marked *open* names the part of the work that will cover it and stands in ``sign
        switches at VSS. RF and these arrays are rppd at w = 2 um (design note on P/N mismatch in the
        loop model, attempt 2).
      - ``model_audio`` prints the cancel resistor over 2 x RF with CX high and low, and each resistor's
-       P/N sigma over 40 samples, at every corner; ``sndr``, ``ripple_217`` and ``ripple_1k`` rows with
-       the worst of 40 samples at every corner.
+       P/N sigma over 40 samples, at every corner (0.9973 to 1.0017, and 0.036% to 0.045% against RF's
+       0.037% to 0.049%); ``sndr``, ``ripple_217`` and ``ripple_1k`` rows with the worst of 40 samples at
+       every corner (72.65 dB or more, -85.46 dBFS or less), all from the CI run of 49730b9.
    * - RV7
      - medium
      - Swapping the cancel resistors between the summing nodes every clock brings \|Q\|'s content near
@@ -212,4 +213,5 @@ marked *open* names the part of the work that will cover it and stands in ``sign
        characterised, and the model filters the CX term with it.
      - ``model_audio`` prints ``model_cancel_delay_s`` at every corner, and ``tests/test_model.py`` checks
        that the CX term passes through that lag; ``loop_dc`` prints the summing nodes' common-mode peak
-       and ota1's input range at each corner's supply.
+       and ota1's input range at each corner's supply (at least 228 mV inside it, at ss_hot, in the CI
+       run of 49730b9).

@@ -72,7 +72,7 @@ Attempts
    see and conduct hard at both CX levels, and no switch capacitance hangs midway along the cancel
    path. The resistor to VSS is one rf2_array as well, with its switches at VSS. Every array is rppd
    at w = 2 um with the lengths doubled, so RF and the LSB (560 ohm) are unchanged. The figures come
-   from the CI run of commit COMMIT (extracted core, model):
+   from the CI run of commit 49730b9 (extracted core, model):
 
    .. list-table::
       :header-rows: 1
@@ -144,7 +144,22 @@ rf2_array's bypass switches are 20 um wide. One of them stands in for two of rf_
 switches in series, so the cancel resistor's switches add a little more than 2 x RF's, which the
 ratios above show (at most 0.27% from 1). At 55 um the switches at the summing nodes took ota1's
 unity-gain frequency at ss_hot from 66.7 MHz to 61.4 MHz, against the 60 MHz limit; at 20 um it
-reads 63.3 MHz (``signoff sim`` of ``ota1_ac`` at ss_hot on the extracted core, run while sizing).
+reads 63.3 MHz. The 55 um figure comes from ``signoff sim`` of ``ota1_ac`` at ss_hot on the extracted
+core, run while sizing; the 20 um figure is also that of the CI run of 49730b9.
+
+Other figures that moved
+------------------------
+
+The DC tracking row at ff_cold rose from 0.334% to 0.792% of full scale (limit 1%), and the trim check
+there from -0.190% to -0.386%, while the loop gain at the reference code stayed at 0.850 and the trim
+code at 114. An operating point of rf_array, run by hand at 27 C and 1.2 V on ff transistors and bcs
+resistors with 0.85 V across it, gives
+the same RF at codes 64 and 114 for the arrays of attempt 1 and attempt 2 (145.5 kohm and 170.8 kohm,
+within 0.02%), so the change lies in how the transistor loop's gain follows the code, not in RF's DC
+value. The model at the same code and corner reads 0.155% from the transistors. One candidate is RF's
+longer lag at w = 2 um against loop_dc's 16-clock windows. A model run by hand on the ff_cold
+parameters of the CI run of 49730b9, at +1/2 of full scale, reads 5 mV lower over those windows than
+over 3584 clocks with RF's lag set to 40 ns, and 0.07 mV lower at the measured 14 ns. It has not been traced further. At tt and ss the track row moved by 0.08% and 0.02%.
 
 Not built: swapping the cancel resistors every clock
 ----------------------------------------------------

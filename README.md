@@ -28,11 +28,10 @@ amplifier with digital input" (section III.1, the analog sigma-delta modulator).
 
 ## Results
 
-The figures below come from the `.ci/run` of 2026-12-23 on a clean clone of commit 829b842, at the
-four locked corners, which took 27 minutes 29 seconds (209 CPU-minutes) on this machine's 8 cores
-with nothing else running. Every figure but the production test logic's equals that of the run of
-commit 41d9259. `signoff/int1_core.toml` ended SIGNOFF PASS and `signoff/demure_bridge.toml` SIGNOFF OPEN,
-with every failing item in `signoff/pending`. The column "extracted core" simulates int1_core's
+The figures below come from the `.ci/run` of 2026-12-24 on a clean clone of commit 49730b9, at the
+four locked corners, which took 24 minutes 58 seconds (187 CPU-minutes) on this machine's 8 cores
+with nothing else running. Both `signoff/int1_core.toml` and `signoff/demure_bridge.toml` ended
+SIGNOFF PASS; the parts not built yet stand in `signoff/pending` under keys without a colon. The column "extracted core" simulates int1_core's
 extracted layout (Magic, capacitance only, reduced as in Layout) with every other block as its
 schematic; the column "schematic" is the CI run of 2026-12-23 on commit df75cdf, before int1_core
 was drawn, whose cells are the same. Blocks other than int1_core are not drawn, so their rows have
@@ -42,13 +41,13 @@ extracted core and the other blocks' schematics at each corner (Loop model).
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
 |:--|:--|:--|:--|:--|:--|
-| track_typ: DC tracking after trim at tt | at most 1% of full scale | 0.255% | 0.227% | tt | met |
-| track: DC tracking after trim, every corner | at most 1% of full scale | 0.477% (ss_cold) | 0.489% | ss_cold | met |
-| ota1_gain, y1 at 0, +-150 and +-250 mV a side | at least 50 dB | 53.3 dB | 53.3 dB | ss_hot | met |
-| ota1_ugb, with the integrator load | at least 60 MHz | 72.1 MHz | 66.7 MHz | ss_hot | met |
-| ota1_pm, with the integrator load | at least 55 degrees | 65.5 degrees | 66.9 degrees | ff_cold | met |
-| ota1_cm_pm | at least 45 degrees | 61.7 degrees | 55.3 degrees | ss_cold | met |
-| power at tt | at most 1.6 mW | 0.716 mW | 0.721 mW | tt, -1/2 of full scale | met |
+| track_typ: DC tracking after trim at tt | at most 1% of full scale | 0.255% | 0.303% | tt | met |
+| track: DC tracking after trim, every corner | at most 1% of full scale | 0.477% (ss_cold) | 0.792% | ff_cold | met |
+| ota1_gain, y1 at 0, +-150 and +-250 mV a side | at least 50 dB | 53.3 dB | 53.7 dB | ss_hot | met |
+| ota1_ugb, with the integrator load | at least 60 MHz | 72.1 MHz | 63.3 MHz | ss_hot | met |
+| ota1_pm, with the integrator load | at least 55 degrees | 65.5 degrees | 66.4 degrees | ff_cold | met |
+| ota1_cm_pm | at least 45 degrees | 61.7 degrees | 58.4 degrees | ss_cold | met |
+| power at tt | at most 1.6 mW | 0.716 mW | 0.693 mW | tt, -1/2 of full scale | met |
 | ota2_pm, worse of both phases | at least 55 degrees | 91.2 degrees | | ff_cold | met |
 | ota2_cm_pm | at least 45 degrees | 92.3 degrees | | ss_cold | met |
 | cmp_offset, 40 samples | at most 15 mV | 5 mV | | ss_cold, sample 40 | met |
@@ -56,14 +55,14 @@ extracted core and the other blocks' schematics at each corner (Loop model).
 | nov_shoot | at most 100 uA | 3.3 uA | | ff_cold | met |
 | bridge_r | at most 2 ohm | 1.39 ohm | | ss_hot | met |
 | track_budget, 40 samples, own row | at most 1% of full scale | 0.81% | | ss_hot, sample 6 | met |
-| track_budget_cold, 40 samples, own row | at most 1% of full scale | 0.96% | | ss_cold, sample 6 | met |
-| int1_core DRC, LVS, extraction | zero errors, a match | | clean, 1193 um x 241 um | | met |
-| model_agree, model against extracted runs | at most 0.5% of full scale | | 0.340% | ff_cold | met |
-| sndr at -6 dBFS, model, worst mismatch sample | at least 70 dB | | 66.62 dB | ss_cold | open: P/N mismatch |
-| sndr_matched, model, own row | at least 70 dB | | 77.50 dB | ss_hot | met |
-| dr (stretch), model, worst mismatch sample | at least 80 dB | | 67.78 dB (84.39 dB matched) | tt (ss_hot) | not met |
-| ripple_217, model, 100 mV peak on PVDD, own row | at most -80 dBFS | | -76.45 dBFS | tt | open: P/N mismatch |
-| ripple_1k, model, 100 mV peak on PVDD, own row | at most -80 dBFS | | -77.85 dBFS | tt | open: P/N mismatch |
+| track_budget_cold, 40 samples, own row | at most 1% of full scale | 0.91% | | ss_cold, sample 6 | met |
+| int1_core DRC, LVS, extraction | zero errors, a match | | clean, 1195.5 um x 240.6 um | | met |
+| model_agree, model against extracted runs | at most 0.5% of full scale | | 0.263% | tt | met |
+| sndr at -6 dBFS, model, worst mismatch sample | at least 70 dB | | 72.65 dB | ss_cold | met |
+| sndr_matched, model, own row | at least 70 dB | | 77.35 dB | ss_cold | met |
+| dr (stretch), model, worst mismatch sample | at least 80 dB | | 75.44 dB (85.31 dB matched) | ff_cold | not met |
+| ripple_217, model, 100 mV peak on PVDD, own row | at most -80 dBFS | | -85.46 dBFS | tt | met |
+| ripple_1k, model, 100 mV peak on PVDD, own row | at most -80 dBFS | | -85.88 dBFS | tt | met |
 
 The production test logic's rows, from the same run, judge its RTL, a gate netlist and the routed
 netlist rather than transistors (Production test logic):
@@ -82,21 +81,27 @@ common-mode rows) read the same extracted figures. ota1 at each corner, worst of
 
 | Corner | Gain | Unity-gain frequency | Phase margin | Common-mode margin |
 |:--|:--|:--|:--|:--|
-| tt | 59.3 / 59.3 dB | 88.1 / 88.3 MHz | 71.1 / 71.3 degrees | 62.9 / 63.2 degrees |
-| ss_hot | 53.3 / 53.3 dB | 72.2 / 66.7 MHz | 75.5 / 76.2 degrees | 77.4 / 71.5 degrees |
-| ss_cold | 61.7 / 61.7 dB | 90.5 / 83.7 MHz | 71.8 / 72.8 degrees | 61.7 / 55.3 degrees |
-| ff_cold | 61.6 / 61.6 dB | 113.6 / 106.4 MHz | 65.5 / 66.9 degrees | 67.3 / 63.8 degrees |
+| tt | 59.3 / 59.6 dB | 88.1 / 84.3 MHz | 71.1 / 70.8 degrees | 62.9 / 65.3 degrees |
+| ss_hot | 53.3 / 53.7 dB | 72.2 / 63.3 MHz | 75.5 / 76.3 degrees | 77.4 / 74.4 degrees |
+| ss_cold | 61.7 / 62.1 dB | 90.5 / 80.0 MHz | 71.8 / 72.8 degrees | 61.7 / 58.4 degrees |
+| ff_cold | 61.6 / 61.6 dB | 113.6 / 101.7 MHz | 65.5 / 66.4 degrees | 67.3 / 65.9 degrees |
 
 The schematic column of this table comes from `signoff sim signoff/int1_core.toml ota1_ac
---schematic` on the bench as committed (2026-12-23), and agrees with the schematic CI figures above.
-The wiring loads the outputs with about 160 to 180 fF and the summing nodes with about 290 fF, which
-costs 5 to 7 MHz of bandwidth; no figure moved by more than its margin to the limit.
+--schematic` on the bench of 2026-12-23, before the cancel and VSS arrays were rebuilt (design note
+on P/N mismatch in the loop model, attempt 2), and agrees with the schematic CI figures above. The
+extracted column is the CI run of 49730b9. The cancel arrays' switches at the summing nodes and the
+wiring cost 4 to 12 MHz of bandwidth against that schematic; ss_hot keeps 3.3 MHz over its 60 MHz
+limit (design note on ota1's bandwidth lost to trim-switch capacitance).
 
-Loop figures of the extracted runs: the loop gain at the reference code reads 1.046 at tt, 1.266 at
+Loop figures of the extracted runs: the loop gain at the reference code reads 1.046 at tt, 1.268 at
 ss and 0.850 at ff (1.042, 1.260 and 0.845 on the schematic), so the trim lands on code 50 at tt, 2 at
-ss and 114 at ff (51, 3 and 116). The trim check reads -0.058% of full scale at tt, -0.174% at ss and
--0.190% at ff. The output at 0 reads -0.16 to -0.29 mV at every corner, and the summing nodes sit at
-336 to 347 mV at tt, 297 to 325 mV at ss and 364 to 368 mV at ff. The first drawing of the core put
+ss and 114 at ff (51, 3 and 116). The trim check reads +0.068% of full scale at tt, -0.152% at ss and
+-0.386% at ff. The output at 0 reads -0.19 to -0.29 mV at every corner, and the summing nodes sit at
+342 to 344 mV at tt, 322 to 324 mV at ss and 363 to 365 mV at ff on average. Over the windows they
+reach 307 to 368 mV at tt, 291 to 344 mV at ss and 327 to 386 mV at ff, inside ota1's input range
+of 21 to 922 mV at tt, 65 to 791 mV at ss_hot, 0 to 742 mV at ss_cold and 13 to 1070 mV at ff_cold
+(at least 228 mV of margin, at ss_hot). The track row at ff_cold rose from 0.334% to 0.792% when the
+arrays were rebuilt; the cause is not traced (design note on P/N mismatch in the loop model). The first drawing of the core put
 8.9 mV of offset at the output through CS1's plate wiring (design note on the output offset from
 CS1's plate wiring). No loop run stopped. bridge_nov reads a peak Vds of 1.70 to 1.84 V and a peak
 Vgd of 1.64 to 1.80 V on the power devices, above the kit's 1.65 V rating for up to 2.2 ns a clock,
@@ -113,19 +118,21 @@ most, and with matched sides:
 
 | Corner | model_err | SNDR | SNDR matched | DR | DR matched | 217 Hz ripple | 1 kHz ripple | In-band .noise |
 |:--|:--|:--|:--|:--|:--|:--|:--|:--|
-| tt | 0.203% | 67.45 dB | 78.23 dB | 67.78 dB | 87.09 dB | -76.45 dBFS | -77.85 dBFS | 22.9 uV |
-| ss_hot | 0.170% | 67.07 dB | 77.50 dB | 69.43 dB | 84.39 dB | -89.41 dBFS | -85.45 dBFS | 26.4 uV |
-| ss_cold | 0.211% | 66.62 dB | 77.57 dB | 68.35 dB | 86.25 dB | -78.40 dBFS | -78.92 dBFS | 22.0 uV |
-| ff_cold | 0.340% | 72.51 dB | 79.97 dB | 71.39 dB | 85.86 dB | -79.61 dBFS | -79.28 dBFS | 21.1 uV |
+| tt | 0.263% | 74.51 dB | 78.63 dB | 78.03 dB | 86.19 dB | -85.46 dBFS | -85.88 dBFS | 21.8 uV |
+| ss_hot | 0.183% | 72.81 dB | 77.55 dB | 78.04 dB | 85.57 dB | -87.35 dBFS | -86.29 dBFS | 24.1 uV |
+| ss_cold | 0.245% | 72.65 dB | 77.35 dB | 78.14 dB | 85.43 dB | -87.20 dBFS | -88.31 dBFS | 20.8 uV |
+| ff_cold | 0.155% | 76.13 dB | 79.74 dB | 75.44 dB | 85.31 dB | -85.48 dBFS | -86.35 dBFS | 20.8 uV |
 
-The model reads the outputs at +-1/2 of full scale 0.3% to 0.6% of gain below the extracted
-transistors. Its gain is RF x CS1 / Ts with CS1 and CI1 as the drawn capacitors, without the
+The model reads the outputs at +-1/2 of full scale up to 0.5% of gain below the extracted
+transistors, except at ff_cold, where it reads +1/2 0.3% above them. Its gain is RF x CS1 / Ts with CS1 and CI1 as the drawn capacitors, without the
 extracted wiring's coupling into their plates, which is one candidate for the difference; it has
-not been traced. The in-band .noise of the continuous-time path alone is 21 to 26 uV; with CS1's sampled noise
-and the loop's own quantization the model's output carries 31 to 41 uV with matched sides. The
-mismatch sample adds an error that follows |Q|, which the loop does not shape, and it takes the SNDR
-below 70 dB at three corners and the ripple tones above -80 dBFS (design note on P/N mismatch in the
-loop model).
+not been traced. The in-band .noise of the continuous-time path alone is 21 to 24 uV; with CS1's sampled noise
+and the loop's own quantization the model's output carries 32 to 41 uV with matched sides. The
+mismatch sample adds an error that follows |Q|, which the loop does not shape. With the cancel
+resistors rebuilt and the arrays at w = 2 um it costs 3.6 to 4.7 dB of SNDR, and the ripple tones
+stay at -85.5 dBFS or below (design note on P/N mismatch in the loop model). The cancel resistor reads
+0.9973 to 1.0019 of 2 x RF at both CX levels, and its P/N sigma over 40 samples (0.036% to 0.045%)
+stays below RF's (0.037% to 0.049%).
 
 ## Using it
 
@@ -245,7 +252,8 @@ missing. `model/char_int1.py` measures CS1 and CI1 (copies of the netlist's capa
 and VSS resistors and the lags of RF and the cancel resistor at the code, the summing nodes' level, ota1's gain and
 unity-gain frequency in the extracted core as `ota1_ac` measures them, the core's .noise referred to
 the bridge pins and fitted as white plus 1/f, CS1's sampled noise from .noise of its switch networks,
-and the P/N mismatch of RF, the cancel pair and CS1 on 40 fixed-seed samples. `model/char_loop.py`
+and the P/N mismatch of RF, the cancel pair and CS1 on 40 fixed-seed samples, whose standard
+deviations it prints with the cancel resistor over 2 x RF at both CX levels. `model/char_loop.py`
 measures int2's step and leak, the comparators' trip points with auto-zero running, the decision delay
 and dead time from CLK through clkgen, quant3, state_logic, nov_buf and hbridge, and the bridge's
 switch resistances and diode drop. The noise is an estimate from .noise, since ngspice has no
@@ -342,8 +350,10 @@ at every corner (`trim_check_err_pct`); at tt the +1/2 DC point is that run. Eac
 the mean over 8 windows of 16 clocks, each corrected by CI1/CS1 times the change of y1 across it,
 after 8 clocks of settling. The correction removes the first integrator's charge, and the mean over
 neighbouring windows cancels the smaller charge held on the RF arrays' own capacitance (see
-`measure/average.py` and its tests). loop_dc also prints the summing nodes' common mode at each input
-and rf_array's resistance at codes 0, 5, 54, 119 and 127 at 27 C and 85 C.
+`measure/average.py` and its tests). loop_dc also prints the summing nodes' common mode at each input,
+its highest and lowest over the windows of the three DC points against ota1's input common-mode range
+at the corner (the band around the summing nodes' level where ota1's open-loop DC gain stays at or
+above the ota1_gain limit), and rf_array's resistance at codes 0, 5, 54, 119 and 127 at 27 C and 85 C.
 
 Every loop run uses Gear integration at reltol = 1e-4 and no other method, with ngspice's KLU
 solver for the circuit matrix (design note on the extracted core's simulation time). A run that stops with
@@ -353,10 +363,10 @@ against Gear at reltol = 1e-5 (design note on loop transients stopping), on the 
 the default solver. It has not been run on the extracted core with KLU; the CI run above had no
 loop run stop.
 
-A loop run of 32 clocks after the 1.25 us supply ramp took 309 to 402 s of CPU time in the CI run
-above, with more runs than cores sharing the machine, which is about 12 s a clock (310 to 438 s on
+A loop run of 32 clocks after the 1.25 us supply ramp took 261 to 334 s of CPU time in the CI run
+above, with more runs than cores sharing the machine, which is about 8 to 10 s a clock (310 to 438 s on
 the schematic core with the default solver in the CI run of commit df75cdf). The kit's PSP model
-costs about 10 us a device for each Newton iteration; the extracted core adds its 504 coupling
+costs about 10 us a device for each Newton iteration; the extracted core adds its 542 coupling
 capacitors and each RF array's drawn pieces to the schematic's devices. loop_dc runs
 five loop transients at tt and six at each other corner (two, then three or four in parallel), and
 power runs three at tt, so the runs are kept short and the averages rely on the charge correction.

@@ -14,7 +14,7 @@ from measure import MeasureError
 from measure.average import charge_corrected, sliding_corrected, sliding_windows, window_average
 from measure.common_mode import band_edges, range_margin, span_extremes
 from measure.trim import REFERENCE_CODE, TRIM_TARGET, balance_gain, tracking_error, trim_code
-from model.char_int1 import BIAS_DEVICES, design_sum_level
+from model.char_int1 import BIAS_DEVICES, Runner, design_sum_level
 from model.characterise import characterise
 from model.run import ModelRun, simulate_model
 
@@ -31,9 +31,6 @@ MODEL_SETTLE = 512
 MODEL_WINDOW = 8192
 CM_SWEEP_LOW = -0.4
 CM_SWEEP_STEP = 0.01
-# gmin stepping at the sweep's ends can print a singular-matrix warning on the way to a solution,
-# so only errors and aborted analyses count as failures
-FAILURE = re.compile(r"(?i)\berror\b|aborted|timestep too small")
 
 
 def window_starts():
@@ -168,22 +165,16 @@ def ota1_cm_range(folder, header, netlist, temperature, supply, floor, inside):
              "  echo cm_gain $level $&gain",
              "end",
              "quit", ".endc", ".end"]
-    path = folder / f"ota1_cm_{temperature:g}c.sp"
-    path.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / f"{path.stem}.log").write_text(done.stdout + done.stderr)
-    points = re.findall(r"(?m)^cm_gain (\S+) (\S+)\s*$", done.stdout)
-    failure = FAILURE.search(done.stdout + done.stderr)
-    if done.returncode != 0 or failure or len(points) != len(levels):
-        reason = failure.group(0) if failure else f"{len(points)} of {len(levels)} points"
-        raise MeasureError(f"ota1 common-mode sweep failed ({reason}); see {path.stem}.log")
+    name = f"ota1_cm_{temperature:g}c"
+    points = re.findall(r"(?m)^cm_gain (\S+) (\S+)\s*$", Runner(folder).run(name, "\n".join(lines) + "\n"))
+    if len(points) != len(levels):
+        raise MeasureError(f"ota1 common-mode sweep printed {len(points)} of {len(levels)} points; see {name}.log")
     try:
         swept = np.array([[float(level), float(gain)] for level, gain in points])
     except ValueError as error:
-        raise MeasureError(f"ota1 common-mode sweep printed a garbled value ({error}); see {path.stem}.log") from None
+        raise MeasureError(f"ota1 common-mode sweep printed a garbled value ({error}); see {name}.log") from None
     if not np.allclose(swept[:, 0], levels, rtol=0, atol=1e-9):
-        raise MeasureError(f"ota1 common-mode sweep printed levels out of step; see {path.stem}.log")
+        raise MeasureError(f"ota1 common-mode sweep printed levels out of step; see {name}.log")
     return band_edges(swept[:, 0], swept[:, 1], floor, inside)
 
 

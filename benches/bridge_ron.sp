@@ -8,8 +8,8 @@ VPVDD pvdd 0 PWL(0 0 20n {vdd})
 * Clock and test pins through 200 ohm: TS = 01 (+1), then 11 (-1) from 560 ns
 VCLK clks 0 PULSE(0 {vdd} 40n 1n 1n 77.125n 156.25n)
 RCLK clks clk 200
-VTEN tens 0 PWL(0 0 20n {vdd})
-RTEN tens ten 200
+VTEN ten_source 0 PWL(0 0 20n {vdd})
+RTEN ten_source ten 200
 VTS0 ts0s 0 PWL(0 0 20n {vdd})
 RTS0 ts0s ts0 200
 VTS1 ts1s 0 PWL(0 0 560n 0 561n {vdd})

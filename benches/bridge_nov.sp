@@ -2,9 +2,19 @@ bridge non-overlap, shoot-through and delay
 .options method=gear reltol=1e-4
 .param ipre=28m
 
-* Supplies, ramped
-VDD vdd 0 PWL(0 0 20n {vdd})
-VPVDD pvdd 0 PWL(0 0 20n {vdd})
+* Board supplies, ramped
+VDD vdd_board 0 PWL(0 0 20n {vdd})
+VPVDD pvdd_board 0 PWL(0 0 20n {vdd})
+
+* Package pins, VSS and PVSS returned apart to the board ground
+RPIN_VDD vdd_board vdd_pin 0.2
+LPIN_VDD vdd_pin vdd 1n
+RPIN_VSS 0 vss_pin 0.2
+LPIN_VSS vss_pin vss 1n
+RPIN_PVDD pvdd_board pvdd_pin 0.2
+LPIN_PVDD pvdd_pin pvdd 1n
+RPIN_PVSS 0 pvss_pin 0.2
+LPIN_PVSS pvss_pin pvss 1n
 
 * Clock and static inputs through 200 ohm
 VCLK clks 0 PULSE(0 {vdd} 40n 1n 1n 77.125n 156.25n)
@@ -23,15 +33,15 @@ RQP qps qp 200
 RQN qns qn 200
 
 * Logic, drivers and bridge
-XLOGIC clk d1 d0 ten ts1 ts0 qp qn hold dpos dneg hpon hnon q1 q0 tens vdd 0 state_logic
-XNOV hpon hnon gpp gnp gpn gnn vdd 0 nov_buf
-XHB gpp gnp gpn gnn hp hn pvdd 0 hbridge
+XLOGIC clk d1 d0 ten ts1 ts0 qp qn hold dpos dneg hpon hnon q1 q0 tens vdd vss state_logic
+XNOV hpon hnon gpp gnp gpn gnn vdd vss nov_buf
+XHB gpp gnp gpn gnn hp hn pvdd pvss hbridge
 
 * Pin and DAC-switch loads
-CQ1 q1 0 100f
-CQ0 q0 0 100f
-CDP dpos 0 20f
-CDN dneg 0 20f
+CQ1 q1 vss 100f
+CQ0 q0 vss 100f
+CDP dpos vss 20f
+CDN dneg vss 20f
 
 * Receiver, its current preset at the start by a source that dies within 100 ps
 RREC hp rx 32
@@ -55,7 +65,7 @@ set wr_singlescale
 wrdata bridge_vth.txt vthn vthp
 
 * Run with the receiver current preset to +28 mA
-save v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(pvdd) i(lrec)
+save v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(vdd) v(vss) v(pvdd) v(pvss) v(vdd_board) v(pvdd_board) i(lrec)
 save @n.xhb.xmpp.nsg13_lv_pmos[ids] @n.xhb.xmnp.nsg13_lv_nmos[ids]
 save @n.xhb.xmpn.nsg13_lv_pmos[ids] @n.xhb.xmnn.nsg13_lv_nmos[ids]
 tran 1n 1270n
@@ -64,12 +74,12 @@ let idnp = @n.xhb.xmnp.nsg13_lv_nmos[ids]
 let idpn = @n.xhb.xmpn.nsg13_lv_pmos[ids]
 let idnn = @n.xhb.xmnn.nsg13_lv_nmos[ids]
 let ilrec = i(lrec)
-wrdata bridge_nov_pos.txt v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(pvdd) idpp idnp idpn idnn ilrec
+wrdata bridge_nov_pos.txt v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(vdd) v(vss) v(pvdd) v(pvss) v(vdd_board) v(pvdd_board) idpp idnp idpn idnn ilrec
 
 * Run with the receiver current preset to 0 mA
 alterparam ipre = 0
 reset
-save v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(pvdd) i(lrec)
+save v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(vdd) v(vss) v(pvdd) v(pvss) v(vdd_board) v(pvdd_board) i(lrec)
 save @n.xhb.xmpp.nsg13_lv_pmos[ids] @n.xhb.xmnp.nsg13_lv_nmos[ids]
 save @n.xhb.xmpn.nsg13_lv_pmos[ids] @n.xhb.xmnn.nsg13_lv_nmos[ids]
 tran 1n 1270n
@@ -78,12 +88,12 @@ let idnp = @n.xhb.xmnp.nsg13_lv_nmos[ids]
 let idpn = @n.xhb.xmpn.nsg13_lv_pmos[ids]
 let idnn = @n.xhb.xmnn.nsg13_lv_nmos[ids]
 let ilrec = i(lrec)
-wrdata bridge_nov_zero.txt v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(pvdd) idpp idnp idpn idnn ilrec
+wrdata bridge_nov_zero.txt v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(vdd) v(vss) v(pvdd) v(pvss) v(vdd_board) v(pvdd_board) idpp idnp idpn idnn ilrec
 
 * Run with the receiver current preset to -28 mA
 alterparam ipre = -28m
 reset
-save v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(pvdd) i(lrec)
+save v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(vdd) v(vss) v(pvdd) v(pvss) v(vdd_board) v(pvdd_board) i(lrec)
 save @n.xhb.xmpp.nsg13_lv_pmos[ids] @n.xhb.xmnp.nsg13_lv_nmos[ids]
 save @n.xhb.xmpn.nsg13_lv_pmos[ids] @n.xhb.xmnn.nsg13_lv_nmos[ids]
 tran 1n 1270n
@@ -92,6 +102,6 @@ let idnp = @n.xhb.xmnp.nsg13_lv_nmos[ids]
 let idpn = @n.xhb.xmpn.nsg13_lv_pmos[ids]
 let idnn = @n.xhb.xmnn.nsg13_lv_nmos[ids]
 let ilrec = i(lrec)
-wrdata bridge_nov_neg.txt v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(pvdd) idpp idnp idpn idnn ilrec
+wrdata bridge_nov_neg.txt v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(vdd) v(vss) v(pvdd) v(pvss) v(vdd_board) v(pvdd_board) idpp idnp idpn idnn ilrec
 .endc
 .end

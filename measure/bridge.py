@@ -9,9 +9,10 @@ import numpy as np
 from measure import MeasureError, load_headed
 
 NOV_COLUMNS = ["time", "v(hpon)", "v(hnon)", "v(gpp)", "v(gnp)", "v(gpn)", "v(gnn)",
-               "v(hp)", "v(hn)", "v(pvdd)", "idpp", "idnp", "idpn", "idnn"]
+               "v(hp)", "v(hn)", "v(vdd)", "v(vss)", "v(pvdd)", "v(pvss)",
+               "idpp", "idnp", "idpn", "idnn"]
 VTH_COLUMNS = ["vthn", "vthp"]
-RON_COLUMNS = ["time", "v(hp)", "v(hn)", "v(pvdd)", "iload"]
+RON_COLUMNS = ["time", "v(hp)", "v(hn)", "v(pvdd)", "v(pvss)", "iload"]
 GATES = ["v(gpp)", "v(gnp)", "v(gpn)", "v(gnn)"]
 
 
@@ -108,22 +109,25 @@ def half_bridges(table):
 def nov_figures(tables, vthn, vthp, start):
     """Dead time, shoot-through and request-to-output delay, worst over runs.
 
+    Every voltage is taken against the chip's own rails, which bounce on their package pins.
     The PSP channel current ids is a magnitude without charge or junction terms, so it is
     signed here by the voltage across the channel: forward is PVDD to the output for the
-    PMOS and the output to PVSS (ground) for the NMOS.
+    PMOS and the output to PVSS for the NMOS.
     """
     dead, shoot, delay = [], [], []
     for name, table in tables:
         keep = window(name, table, start)
         time = table["time"][keep]
-        pvdd = table["v(pvdd)"][keep]
+        pvdd, pvss = table["v(pvdd)"][keep], table["v(pvss)"][keep]
+        logic_middle = 0.5 * (table["v(vdd)"][keep] + table["v(vss)"][keep])
+        power_middle = 0.5 * (pvdd + pvss)
         for side, request, out, gate_p, gate_n, ids_p, ids_n in half_bridges(table):
             request, out = request[keep], out[keep]
             gate_p, gate_n, ids_p, ids_n = gate_p[keep], gate_n[keep], ids_p[keep], ids_n[keep]
 
             # gate overdrive, positive while the switch conducts
             drive_p = (pvdd - gate_p) - vthp
-            drive_n = gate_n - vthn
+            drive_n = (gate_n - pvss) - vthn
             half_gaps = gaps(time, drive_p, drive_n) + gaps(time, drive_n, drive_p)
             if not half_gaps:
                 raise MeasureError(f"{name}: {side} half-bridge never changed state")
@@ -131,13 +135,12 @@ def nov_figures(tables, vthn, vthp, start):
 
             # forward channel currents, the smaller one clipped at zero
             forward_p = np.abs(ids_p) * np.sign(pvdd - out)
-            forward_n = np.abs(ids_n) * np.sign(out)
+            forward_n = np.abs(ids_n) * np.sign(out - pvss)
             shoot.append(float(np.max(np.clip(np.minimum(forward_p, forward_n), 0.0, None))))
 
-            # request to mid-rail crossing
-            middle = 0.5 * pvdd[-1]
-            outputs = crossings(time, out, middle)
-            for t_request, sense in crossings(time, request, middle):
+            # request to output, each crossing the middle of its own rails
+            outputs = crossings(time, out - power_middle, 0.0)
+            for t_request, sense in crossings(time, request - logic_middle, 0.0):
                 follow = [t for t, s in outputs if t > t_request and s == sense]
                 if not follow:
                     raise MeasureError(f"{name}: {side} did not follow the request at "
@@ -157,31 +160,30 @@ def window(name, table, start):
 
 
 def device_stress(table, keep):
-    """|Vds|, |Vgd| and |Vgs| of each power device, PVSS at ground."""
-    pvdd = table["v(pvdd)"][keep]
+    """|Vds|, |Vgd| and |Vgs| of each power device, the NMOS against PVSS."""
+    pvdd, pvss = table["v(pvdd)"][keep], table["v(pvss)"][keep]
     stress = {}
     for side, out_name in (("p", "v(hp)"), ("n", "v(hn)")):
         out = table[out_name][keep]
         gate_p, gate_n = table[f"v(gp{side})"][keep], table[f"v(gn{side})"][keep]
         stress[f"mp{side}"] = (np.abs(pvdd - out), np.abs(gate_p - out), np.abs(pvdd - gate_p))
-        stress[f"mn{side}"] = (np.abs(out), np.abs(gate_n - out), np.abs(gate_n))
+        stress[f"mn{side}"] = (np.abs(out - pvss), np.abs(gate_n - out), np.abs(gate_n - pvss))
     return stress
 
 
 def stress_figures(tables, start, clock, phase, rating):
     """Peak |Vds|, |Vgd| and |Vgs| of every power device, and the worst clock's time above the rating.
 
-    The drivers' last stages see each power gate against VDD and ground, so their peak and
-    time above the rating come from the gate nodes. The bench drives VDD and PVDD with one
-    waveform, so PVDD stands for VDD here.
+    The drivers' last stages see each power gate against VDD and VSS, so their peak and
+    time above the rating come from the gate nodes and the drivers' own rails.
     """
     figures = {}
     for name, table in tables:
         keep = window(name, table, start)
         time = table["time"][keep]
-        pvdd = table["v(pvdd)"][keep]
+        vdd, vss = table["v(vdd)"][keep], table["v(vss)"][keep]
         groups = device_stress(table, keep)
-        groups["driver"] = tuple(np.maximum(np.abs(pvdd - table[gate][keep]), np.abs(table[gate][keep]))
+        groups["driver"] = tuple(np.maximum(np.abs(vdd - table[gate][keep]), np.abs(table[gate][keep] - vss))
                                  for gate in GATES)
         for device, parts in groups.items():
             found = {"peak_v": float(max(np.max(part) for part in parts)),
@@ -200,7 +202,8 @@ def stress_figures(tables, start, clock, phase, rating):
 
 
 def ron_figures(table, samples, current):
-    """Path resistance at the sample times; each sample names the state it expects."""
+    """Path resistance from the PVDD pin to the PVSS pin at the sample times, without the
+    package; each sample names the state it expects."""
     result = []
     for t_sample, state in samples:
         if not table["time"][0] <= t_sample <= table["time"][-1]:
@@ -212,7 +215,7 @@ def ron_figures(table, samples, current):
         high, low = ("v(hp)", "v(hn)") if state > 0 else ("v(hn)", "v(hp)")
         if at[high] < at[low]:
             raise MeasureError(f"bridge not in state {state:+d} at {t_sample * 1e9:g} ns")
-        result.append((at["v(pvdd)"] - at[high] + at[low]) / load)
+        result.append(((at["v(pvdd)"] - at[high]) + (at[low] - at["v(pvss)"])) / load)
     return {"path_ohm": max(result)}
 
 

@@ -5,11 +5,15 @@ bridge measurement known answer: overlapping drive
 .param vdd=1.2
 .param ipre=28m
 
-* Supply
-VPVDD pvdd 0 {vdd}
+* Ideal supplies, every chip rail 60 mV above node 0
+* The lift makes a measurement that takes the NMOS against node 0 read 50 ps off.
+VPVSS pvss 0 60m
+VPVDD pvdd pvss {vdd}
+VVSS vss 0 60m
+VVDD vdd vss {vdd}
 
 * Bridge and receiver with its current preset at the start
-XHB gpp gnp gpn gnn hp hn pvdd 0 hbridge
+XHB gpp gnp gpn gnn hp hn pvdd pvss hbridge
 RREC hp rx 32
 LREC rx hn 1m
 RPAR rx hn 200k
@@ -23,16 +27,16 @@ VREPGN vthgn 0 0.4
 VREPD repd 0 {vdd/2}
 
 * Requests, 1 ns ahead of the first gate edge
-VHPON hpon 0 PWL(0 0 99n 0 99.1n {vdd} 199n {vdd} 199.1n 0)
-VHNON hnon 0 PWL(0 0 299n 0 299.1n {vdd} 399n {vdd} 399.1n 0)
+VHPON hpon vss PWL(0 0 99n 0 99.1n {vdd} 199n {vdd} 199.1n 0)
+VHNON hnon vss PWL(0 0 299n 0 299.1n {vdd} 399n {vdd} 399.1n 0)
 RHPON hpon 0 1meg
 RHNON hnon 0 1meg
 
 * Gate drive, 0 +1 0 on HP, then 0 -1 0 on HN
-VGNP gnp 0 PWL(0 {vdd} 100n {vdd} 101n 0 199n 0 200n {vdd})
-VGPP gpp 0 PWL(0 {vdd} 99n {vdd} 100n 0 200n 0 201n {vdd})
-VGNN gnn 0 PWL(0 {vdd} 300n {vdd} 301n 0 399n 0 400n {vdd})
-VGPN gpn 0 PWL(0 {vdd} 299n {vdd} 300n 0 400n 0 401n {vdd})
+VGNP gnp vss PWL(0 {vdd} 100n {vdd} 101n 0 199n 0 200n {vdd})
+VGPP gpp vss PWL(0 {vdd} 99n {vdd} 100n 0 200n 0 201n {vdd})
+VGNN gnn vss PWL(0 {vdd} 300n {vdd} 301n 0 399n 0 400n {vdd})
+VGPN gpn vss PWL(0 {vdd} 299n {vdd} 300n 0 400n 0 401n {vdd})
 
 .control
 op
@@ -41,7 +45,7 @@ let vthp = @n.xrep.xmpp.nsg13_lv_pmos[vth]
 set wr_vecnames
 set wr_singlescale
 wrdata bridge_vth.txt vthn vthp
-save v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(pvdd)
+save v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(vdd) v(vss) v(pvdd) v(pvss)
 save @n.xhb.xmpp.nsg13_lv_pmos[ids] @n.xhb.xmnp.nsg13_lv_nmos[ids]
 save @n.xhb.xmpn.nsg13_lv_pmos[ids] @n.xhb.xmnn.nsg13_lv_nmos[ids]
 tran 0.1n 480n 0 0.1n
@@ -49,6 +53,6 @@ let idpp = @n.xhb.xmpp.nsg13_lv_pmos[ids]
 let idnp = @n.xhb.xmnp.nsg13_lv_nmos[ids]
 let idpn = @n.xhb.xmpn.nsg13_lv_pmos[ids]
 let idnn = @n.xhb.xmnn.nsg13_lv_nmos[ids]
-wrdata bridge_nov_case.txt v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(pvdd) idpp idnp idpn idnn
+wrdata bridge_nov_case.txt v(hpon) v(hnon) v(gpp) v(gnp) v(gpn) v(gnn) v(hp) v(hn) v(vdd) v(vss) v(pvdd) v(pvss) idpp idnp idpn idnn
 .endc
 .end

@@ -21,6 +21,8 @@ EDGE = 1e-9
 RAMP = 100e-9
 FIRST_EDGE = 200e-9
 PIN_OHM = 200
+PACKAGE_OHM = 0.2
+PACKAGE_HENRY = 1e-9
 LOAD_CURRENT = 28e-3
 WORKERS = 3
 
@@ -85,8 +87,8 @@ def preamble(title, header, netlist, corner, parents=()):
     return lines + [""]
 
 
-def wires(nodes):
-    return [f"XW_{node} {node} 0 cparasitic c={WIRES[node]}" for node in nodes]
+def wires(nodes, vss="0"):
+    return [f"XW_{node} {node} {vss} cparasitic c={WIRES[node]}" for node in nodes]
 
 
 def pin(name, points):
@@ -99,34 +101,47 @@ def grounded(names):
     return [f"R{name.upper()} {name} 0 {PIN_OHM}" for name in names]
 
 
-def supplies(corner, power=False):
-    vdd = corner["vdd"]
-    lines = [f"VDD vdd 0 pwl(0 0 {RAMP:g} {vdd:g})"]
-    if power:
-        lines.append(f"VPVDD pvdd 0 pwl(0 0 {RAMP:g} {vdd:g})")
+def supplies(corner):
+    return [f"VDD vdd 0 pwl(0 0 {RAMP:g} {corner['vdd']:g})"]
+
+
+def package_pins(copy="", rails=("vdd", "vss", "pvdd", "pvss")):
+    """Chip rails, each through its own package pin from the board's supplies or node 0."""
+    lines = []
+    for rail in rails:
+        board = f"{rail}_board" if rail in ("vdd", "pvdd") else "0"
+        chip = rail + copy
+        lines += [f"RPIN_{chip.upper()} {board} {chip}_pin {PACKAGE_OHM:g}",
+                  f"LPIN_{chip.upper()} {chip}_pin {chip} {PACKAGE_HENRY:g}"]
     return lines
 
 
-def bias(corner):
+def board_supplies(corner, ramp=True):
+    vdd = corner["vdd"]
+    level = f"pwl(0 0 {RAMP:g} {vdd:g})" if ramp else f"{vdd:g}"
+    return [f"VDD vdd_board 0 {level}", f"VPVDD pvdd_board 0 {level}"]
+
+
+def bias(corner, vss="0"):
     return [
         "IREF vdd ibias 10u",
-        "XBIAS ibias ib1 ib2 ib3 vcm vdd 0 bias",
+        f"XBIAS ibias ib1 ib2 ib3 vcm vdd {vss} bias",
         f"VVREF vref_source 0 pwl(0 0 {RAMP:g} {corner['vref']:g})",
         "RVREF vref_source vref 20",
-    ] + wires(["vcm", "vref"])
+    ] + wires(["vcm", "vref"], vss)
 
 
-def clock_pin(corner):
+def clock_pin(corner, vss="0"):
     vdd = corner["vdd"]
     return [
         f"VCLK clk_source 0 pulse(0 {vdd:g} {FIRST_EDGE - EDGE / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
         f"RCLK clk_source clk {PIN_OHM}",
         "CPIN_CLK clk 0 1p",
-    ] + wires(["clk"])
+    ] + wires(["clk"], vss)
 
 
-def clock_generator():
-    return ["XCLOCK clk p1 p1b p1e p1eb p2 p2b p2e p2eb stb stbb vdd 0 clkgen"] + wires(PHASES)
+def clock_generator(vss="0"):
+    return [f"XCLOCK clk p1 p1b p1e p1eb p2 p2b p2e p2eb stb stbb vdd {vss} clkgen"] + wires(PHASES, vss)
 
 
 def phase_sources(windows, corner):
@@ -144,24 +159,24 @@ def phase_sources(windows, corner):
     return lines + wires(PHASES)
 
 
-def quantizer(gate_loads=True):
-    lines = ["XQUANT y1p y1n y2p y2n p1 p1b p2 p2b p2e p2eb stb stbb vref qp qn ib3 vcm vdd 0 quant3"]
-    lines += wires(["y1p", "y1n", "y2p", "y2n", "qp", "qn"])
+def quantizer(gate_loads=True, vss="0"):
+    lines = [f"XQUANT y1p y1n y2p y2n p1 p1b p2 p2b p2e p2eb stb stbb vref qp qn ib3 vcm vdd {vss} quant3"]
+    lines += wires(["y1p", "y1n", "y2p", "y2n", "qp", "qn"], vss)
     if gate_loads:
         # state_logic's gates on QP and QN
-        lines += ["XLQP1 qpl1 qp vdd 0 sg13g2_inv_1", "XLQP2 qpl2 qp vdd 0 sg13g2_inv_1",
-                  "XLQN1 qnl1 qn vdd 0 sg13g2_inv_1", "XLQN2 qnl2 qn vdd 0 sg13g2_inv_1"]
+        lines += [f"XLQP1 qpl1 qp vdd {vss} sg13g2_inv_1", f"XLQP2 qpl2 qp vdd {vss} sg13g2_inv_1",
+                  f"XLQN1 qnl1 qn vdd {vss} sg13g2_inv_1", f"XLQN2 qnl2 qn vdd {vss} sg13g2_inv_1"]
     return lines
 
 
 def bridge_path():
     return [
-        "XLOGIC clk d1 d0 ten ts1 ts0 qp qn hold dpos dneg hpon hnon q1 q0 tens vdd 0 state_logic",
-        "XNOV hpon hnon gpp gnp gpn gnn vdd 0 nov_buf",
-        "XHB gpp gnp gpn gnn hp hn pvdd 0 hbridge",
-        "CQ1 q1 0 100f",
-        "CQ0 q0 0 100f",
-    ] + wires(["dpos", "dneg", "hpon", "hnon", "gpp", "gnp", "gpn", "gnn", "hp", "hn"])
+        "XLOGIC clk d1 d0 ten ts1 ts0 qp qn hold dpos dneg hpon hnon q1 q0 tens vdd vss state_logic",
+        "XNOV hpon hnon gpp gnp gpn gnn vdd vss nov_buf",
+        "XHB gpp gnp gpn gnn hp hn pvdd pvss hbridge",
+        "CQ1 q1 vss 100f",
+        "CQ0 q0 vss 100f",
+    ] + wires(["dpos", "dneg", "hpon", "hnon", "gpp", "gnp", "gpn", "gnn", "hp", "hn"], "vss")
 
 
 def differential(name, corner, points):
@@ -273,11 +288,12 @@ def bridge_deck(header, netlist, corner):
     """CLK to the power gates through clkgen, quant3, state_logic, nov_buf and hbridge, with the receiver."""
     u = stepped(DECISION_SCHEDULE, lambda k: edge_time(k - 1) + 10e-9, DECISION_LEVEL)
     stop = edge_time(len(DECISION_SCHEDULE) - 1) + PERIOD / 4
-    probes = ["v(clk)", "v(gpp)", "v(gnp)", "v(gpn)", "v(gnn)", "v(pvdd)"]
+    probes = ["v(clk)", "v(gpp)", "v(gnp)", "v(gpn)", "v(gnn)", "v(pvdd)", "v(pvss)"]
     lines = preamble("bridge decision delay and dead time", header, netlist, corner, ["quant3"])
-    lines += supplies(corner, power=True) + bias(corner) + clock_pin(corner) + clock_generator()
+    lines += board_supplies(corner) + package_pins()
+    lines += bias(corner, "vss") + clock_pin(corner, "vss") + clock_generator("vss")
     lines += differential("y1", corner, u) + differential("y2", corner, [(0.0, 0.0)])
-    lines += quantizer(gate_loads=False)
+    lines += quantizer(gate_loads=False, vss="vss")
     lines += grounded(["d1", "d0", "ten", "ts1", "ts0", "hold"]) + bridge_path()
     lines += [
         "",
@@ -299,16 +315,20 @@ def switch_deck(header, netlist, corner):
     switches of each half off with 28 mA out of HP and into HN, and the threshold replica."""
     vdd = corner["vdd"]
     lines = preamble("bridge switches in static states", header, netlist, corner)
-    lines += [f"VDD vdd 0 {vdd:g}", f"VPVDD pvdd 0 {vdd:g}", ""]
+    lines += board_supplies(corner, ramp=False) + [""]
+
+    # give each copy package pins of its own, so that no copy's current drops across another's pin
     for copy, (high, low) in (("a", ("hpon", "hnon")), ("b", ("hnon", "hpon"))):
-        lines += [f"R{high.upper()}_{copy} vdd {high}_{copy} {PIN_OHM}", f"R{low.upper()}_{copy} {low}_{copy} 0 {PIN_OHM}",
-                  f"XNOV_{copy} hpon_{copy} hnon_{copy} gpp_{copy} gnp_{copy} gpn_{copy} gnn_{copy} vdd 0 nov_buf",
-                  f"XHB_{copy} gpp_{copy} gnp_{copy} gpn_{copy} gnn_{copy} hp_{copy} hn_{copy} pvdd 0 hbridge",
+        lines += package_pins(f"_{copy}")
+        lines += [f"R{high.upper()}_{copy} vdd_board {high}_{copy} {PIN_OHM}", f"R{low.upper()}_{copy} {low}_{copy} 0 {PIN_OHM}",
+                  f"XNOV_{copy} hpon_{copy} hnon_{copy} gpp_{copy} gnp_{copy} gpn_{copy} gnn_{copy} vdd_{copy} vss_{copy} nov_buf",
+                  f"XHB_{copy} gpp_{copy} gnp_{copy} gpn_{copy} gnn_{copy} hp_{copy} hn_{copy} pvdd_{copy} pvss_{copy} hbridge",
                   f"ILOAD_{copy} {high[:2]}_{copy} {low[:2]}_{copy} {LOAD_CURRENT:g}", ""]
+    lines += ["* both switches off"] + package_pins("_c", ("pvdd", "pvss"))
     lines += [
-        "* both switches off",
-        f"RGPP_c pvdd gpp_c {PIN_OHM}", f"RGNP_c gnp_c 0 {PIN_OHM}", f"RGPN_c pvdd gpn_c {PIN_OHM}", f"RGNN_c gnn_c 0 {PIN_OHM}",
-        "XHB_c gpp_c gnp_c gpn_c gnn_c hp_c hn_c pvdd 0 hbridge",
+        f"RGPP_c pvdd_c gpp_c {PIN_OHM}", f"RGNP_c gnp_c pvss_c {PIN_OHM}",
+        f"RGPN_c pvdd_c gpn_c {PIN_OHM}", f"RGNN_c gnn_c pvss_c {PIN_OHM}",
+        "XHB_c gpp_c gnp_c gpn_c gnn_c hp_c hn_c pvdd_c pvss_c hbridge",
         f"IOUT_c hp_c 0 {LOAD_CURRENT:g}",
         f"IIN_c 0 hn_c {LOAD_CURRENT:g}",
         "",
@@ -318,7 +338,7 @@ def switch_deck(header, netlist, corner):
         "",
     ]
     nodes = [f"v({node}_{copy})" for copy in "ab" for node in ("gpp", "gnp", "gpn", "gnn", "hp", "hn")]
-    nodes += ["v(hp_c)", "v(hn_c)", "v(pvdd)", "vthn", "vthp"]
+    nodes += ["v(hp_c)", "v(hn_c)", "v(pvdd_board)", "vthn", "vthp"]
     lines += control([], "switches.txt", nodes, analysis="op",
                      lets=["let vthn = @n.xrep.xmnn.nsg13_lv_nmos[vth]", "let vthp = @n.xrep.xmpp.nsg13_lv_pmos[vth]"])
     return text(lines)
@@ -418,10 +438,11 @@ def trip_points(time, strobe, u, qp, qn, step):
 
 
 def switch_drives(table, vthn, vthp):
-    """Gate overdrive of each half-bridge's PMOS and NMOS, positive while the switch conducts."""
-    pvdd = table["v(pvdd)"]
-    return {"HP": (pvdd - table["v(gpp)"] - vthp, table["v(gnp)"] - vthn),
-            "HN": (pvdd - table["v(gpn)"] - vthp, table["v(gnn)"] - vthn)}
+    """Gate overdrive of each half-bridge's PMOS and NMOS against the chip's PVDD and PVSS,
+    positive while the switch conducts."""
+    pvdd, pvss = table["v(pvdd)"], table["v(pvss)"]
+    return {"HP": (pvdd - table["v(gpp)"] - vthp, table["v(gnp)"] - pvss - vthn),
+            "HN": (pvdd - table["v(gpn)"] - vthp, table["v(gnn)"] - pvss - vthn)}
 
 
 def first_crossing(time, signal, begin, end, sense):
@@ -466,7 +487,11 @@ def bridge_timing(time, edges, drives, states, settle=5e-9):
 
 def switch_figures(values, supply, current):
     """PMOS and NMOS on-resistance from the +1 and -1 copies, and the mean drop past either rail
-    with both switches off, from the static-state operating point."""
+    with both switches off, from the static-state operating point.
+
+    Every drop is taken from the board's PVDD and ground, so each switch resistance and diode
+    drop includes its rail's package pin, because the loop model's rails are the board's.
+    """
     rp, rn = [], []
     for copy, state in (("a", 1), ("b", -1)):
         at = {name: values[f"v({name}_{copy})"] for name in ("gpp", "gnp", "gpn", "gnn", "hp", "hn")}
@@ -479,11 +504,11 @@ def switch_figures(values, supply, current):
             raise MeasureError(f"gates not at the rails in state {state:+d}: "
                                + ", ".join(f"{name} {value:.3f} V" for name, value in at.items()))
         high_pin, low_pin = ("hp", "hn") if state > 0 else ("hn", "hp")
-        rp.append((values["v(pvdd)"] - at[high_pin]) / current)
+        rp.append((values["v(pvdd_board)"] - at[high_pin]) / current)
         rn.append(at[low_pin] / current)
 
     # drop past PVSS on HP and past PVDD on HN
-    drops = [-values["v(hp_c)"], values["v(hn_c)"] - values["v(pvdd)"]]
+    drops = [-values["v(hp_c)"], values["v(hn_c)"] - values["v(pvdd_board)"]]
     if min(drops) <= 0:
         raise MeasureError(f"no drop past the rails with both switches off: {drops[0]:.3f} V, {drops[1]:.3f} V")
     return float(np.mean(rp)), float(np.mean(rn)), float(np.mean(drops)), drops
@@ -526,7 +551,7 @@ def trip_figures(folder, which):
 
 
 def bridge_figures(folder, supply, vthn, vthp):
-    probes = ["time", "v(clk)", "v(gpp)", "v(gnp)", "v(gpn)", "v(gnn)", "v(pvdd)"]
+    probes = ["time", "v(clk)", "v(gpp)", "v(gnp)", "v(gpn)", "v(gnn)", "v(pvdd)", "v(pvss)"]
     table = read_table(folder / "bridge.txt", probes)
     edges = rising_crossings(table["time"], table["v(clk)"], supply / 2)
     if len(edges) != len(DECISION_SCHEDULE):
@@ -573,7 +598,7 @@ def characterise(folder, header, netlist, corner):
     figures["vq_y1_pos_v"], figures["vq_y1_neg_v"] = trip_figures(folder, "y1")
     figures["vq_y2_pos_v"], figures["vq_y2_neg_v"] = trip_figures(folder, "y2")
     nodes = [f"v({node}_{copy})" for copy in "ab" for node in ("gpp", "gnp", "gpn", "gnn", "hp", "hn")]
-    static = read_single(folder / "switches.txt", nodes + ["v(hp_c)", "v(hn_c)", "v(pvdd)", "vthn", "vthp"])
+    static = read_single(folder / "switches.txt", nodes + ["v(hp_c)", "v(hn_c)", "v(pvdd_board)", "vthn", "vthp"])
     if not (0.05 < static["vthn"] < 1.0 and 0.05 < static["vthp"] < 1.0):
         raise MeasureError(f"implausible power switch thresholds {static['vthn']:.3f} V, {static['vthp']:.3f} V")
     figures["rp_ohm"], figures["rn_ohm"], figures["diode_v"], drops = switch_figures(static, corner["vdd"], LOAD_CURRENT)

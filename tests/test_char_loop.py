@@ -179,16 +179,18 @@ def test_trip_figures_fail_on_swapped_outputs_or_a_missing_record(tmp_path):
 
 # bridge timing
 
-def write_bridge(folder, delays, dead, switching=("HP", "HN"), edges=None):
+def write_bridge(folder, delays, dead, switching=("HP", "HN"), edges=None, ground=0.0):
     """Gates of a bridge that follows the decision schedule.
 
-    delays and dead give each half's values for its changes in order, in ns.
+    delays and dead give each half's values for its changes in order, in ns. PVDD, PVSS and
+    the gates sit ground volts above node 0.
     """
     states = char_loop.DECISION_SCHEDULE
     edges = len(states) if edges is None else edges
     stop = char_loop.edge_time(len(states) - 1) + PERIOD / 4
     time = np.arange(0.0, stop, 0.01 * NS)
-    columns = {"time": time, "v(clk)": clock_wave(time), "v(pvdd)": np.full_like(time, VDD)}
+    columns = {"time": time, "v(clk)": clock_wave(time), "v(pvdd)": np.full_like(time, VDD + ground),
+               "v(pvss)": np.full_like(time, ground)}
     columns["v(clk)"] = np.where(time < char_loop.edge_time(edges) - 2 * NS, columns["v(clk)"], 0.0)
     for half, (gate_p, gate_n) in {"HP": ("v(gpp)", "v(gnp)"), "HN": ("v(gpn)", "v(gnn)")}.items():
         high = [state == (1 if half == "HP" else -1) for state in states]
@@ -204,17 +206,19 @@ def write_bridge(folder, delays, dead, switching=("HP", "HN"), edges=None):
             leaving[:] = np.where(time > leave - NS, edge(leave, 0.5, -0.5, time), leaving)
             entering[:] = np.where(time > enter - NS, edge(enter, -0.5, 0.5, time), entering)
             changes += 1
-        columns[gate_p] = VDD - VTH - drive_p
-        columns[gate_n] = drive_n + VTH
+        columns[gate_p] = ground + VDD - VTH - drive_p
+        columns[gate_n] = ground + drive_n + VTH
     write_table(folder / "bridge.txt", columns)
 
 
-def test_bridge_figures_take_the_longest_decision_and_shortest_dead_time(tmp_path):
+@pytest.mark.parametrize("ground", [0.0, 0.05])
+def test_bridge_figures_take_the_longest_decision_and_shortest_dead_time(tmp_path, ground):
     orders = [({"HP": [1.2, 1.3], "HN": [1.5, 1.4]}, {"HP": [2.0, 1.8], "HN": [2.1, 1.9]}),
               ({"HP": [1.5, 1.4], "HN": [1.2, 1.3]}, {"HP": [2.1, 1.9], "HN": [2.0, 1.8]})]
     for delays, dead in orders:
-        print(f"writing a bridge with decisions {delays} and dead times {dead} ns")
-        write_bridge(tmp_path, delays, dead)
+        # an NMOS drive taken against node 0 would move its crossings by 50 ps at +50 mV
+        print(f"writing a bridge with decisions {delays} and dead times {dead} ns, PVSS at {ground * 1e3:g} mV")
+        write_bridge(tmp_path, delays, dead, ground=ground)
         decision, shortest = char_loop.bridge_figures(tmp_path, VDD, VTH, VTH)
         assert decision == pytest.approx(1.5 * NS, abs=0.02 * NS)
         assert shortest == pytest.approx(1.8 * NS, abs=0.02 * NS)
@@ -234,6 +238,12 @@ def test_bridge_figures_fail_on_overlap_a_stuck_half_or_a_short_record(tmp_path)
     write_bridge(tmp_path, delays, {"HP": [2.0, 1.8], "HN": [2.1, 1.9]}, edges=len(char_loop.DECISION_SCHEDULE) - 1)
     with pytest.raises(MeasureError, match="edges"):
         char_loop.bridge_figures(tmp_path, VDD, VTH, VTH)
+    print("writing a bridge record without v(pvss)")
+    write_bridge(tmp_path, delays, {"HP": [2.0, 1.8], "HN": [2.1, 1.9]})
+    text = (tmp_path / "bridge.txt").read_text().replace("v(pvss)", "v(other)", 1)
+    (tmp_path / "bridge.txt").write_text(text)
+    with pytest.raises(MeasureError, match="pvss"):
+        char_loop.bridge_figures(tmp_path, VDD, VTH, VTH)
     (tmp_path / "bridge.txt").unlink()
     with pytest.raises(MeasureError):
         char_loop.bridge_figures(tmp_path, VDD, VTH, VTH)
@@ -242,7 +252,7 @@ def test_bridge_figures_fail_on_overlap_a_stuck_half_or_a_short_record(tmp_path)
 # static switch figures
 
 def static_point(rp, rn, drop_low, drop_high, current=0.028):
-    values = {"v(pvdd)": VDD, "v(hp_c)": -drop_low, "v(hn_c)": VDD + drop_high}
+    values = {"v(pvdd_board)": VDD, "v(hp_c)": -drop_low, "v(hn_c)": VDD + drop_high}
     for copy, high, low in (("a", "hp", "hn"), ("b", "hn", "hp")):
         on_p, off_p = ("gpp", "gpn") if high == "hp" else ("gpn", "gpp")
         on_n, off_n = ("gnn", "gnp") if high == "hp" else ("gnp", "gnn")
@@ -280,6 +290,27 @@ def test_decks_step_the_inputs_after_the_supply_ramp():
     assert "0.625" in lines[0] and "0.575" in lines[2]
     with pytest.raises(MeasureError, match="ramp"):
         char_loop.differential("y1", corner, [(0.0, 0.0), (50 * NS, 0.01)])
+
+
+def test_bridge_decks_feed_every_rail_through_its_own_pin():
+    corner = {"vdd": 1.2, "temp": 27, "vref": 0.9}
+    for deck in (char_loop.bridge_deck("header.spice", "cells.spice", corner),
+                 char_loop.switch_deck("header.spice", "cells.spice", corner)):
+        lines = [line.split() for line in deck.splitlines() if line and line[0] in "RLX"]
+        resistors = {line[2]: line for line in lines if line[0].startswith("RPIN_")}
+        inductors = {line[2]: line for line in lines if line[0].startswith("LPIN_")}
+        blocks = [line for line in lines if line[-1] in ("state_logic", "nov_buf", "hbridge") and line[0] != "XREP"]
+        print(f"{deck.splitlines()[0]}: {len(blocks)} blocks on {len(inductors)} pins")
+        assert any(line[-1] == "hbridge" for line in blocks) and any(line[-1] == "nov_buf" for line in blocks)
+
+        # check each block's rails: 1 nH from the chip node, then 0.2 ohm from the board's node
+        for line in blocks:
+            supply, ground = line[-3], line[-2]
+            assert ground.startswith("pvss" if line[-1] == "hbridge" else "vss")
+            for chip, board in ((supply, f"{supply.split('_')[0]}_board"), (ground, "0")):
+                _, pin, _, henry = inductors[chip]
+                assert float(henry) == pytest.approx(1e-9)
+                assert resistors[pin][1] == board and float(resistors[pin][3]) == pytest.approx(0.2)
 
 
 def pwl_of(deck, source):

@@ -6,14 +6,18 @@ bridge non-overlap, shoot-through and delay
 VDD vdd_board 0 PWL(0 0 20n {vdd})
 VPVDD pvdd_board 0 PWL(0 0 20n {vdd})
 
-* Package pins, VSS and PVSS returned apart to the board ground
+* Package pins with their own capacitance, VSS and PVSS returned apart to the board ground
 RPIN_VDD vdd_board vdd_pin 0.2
+CPKG_VDD vdd_pin 0 1p
 LPIN_VDD vdd_pin vdd 1n
 RPIN_VSS 0 vss_pin 0.2
+CPKG_VSS vss_pin 0 1p
 LPIN_VSS vss_pin vss 1n
 RPIN_PVDD pvdd_board pvdd_pin 0.2
+CPKG_PVDD pvdd_pin 0 1p
 LPIN_PVDD pvdd_pin pvdd 1n
 RPIN_PVSS 0 pvss_pin 0.2
+CPKG_PVSS pvss_pin 0 1p
 LPIN_PVSS pvss_pin pvss 1n
 
 * Clock and static inputs through 200 ohm
@@ -34,7 +38,8 @@ RQN qns qn 200
 
 * Logic, drivers and bridge
 XLOGIC clk d1 d0 ten ts1 ts0 qp qn hold dpos dneg hpon hnon q1 q0 tens vdd vss state_logic
-XNOV hpon hnon gpp gnp gpn gnn vdd vss nov_buf
+XNOV hpon hnon gpp gnp gpn gnn vdd vss pvdd pvss nov_buf
+XDECAP vdd vss pvdd pvss decap
 XHB gpp gnp gpn gnn hp hn pvdd pvss hbridge
 
 * Pin and DAC-switch loads

@@ -57,7 +57,7 @@ RTS1 ts1 0 200
 RTS0 ts0 0 200
 RHOLD hold 0 200
 XLOGIC clk d1 d0 ten ts1 ts0 qp qn hold dpos dneg hpon hnon q1 q0 tens vdd 0 state_logic
-XNOV hpon hnon gpp gnp gpn gnn vdd 0 nov_buf
+XNOV hpon hnon gpp gnp gpn gnn vdd 0 pvdd 0 nov_buf
 XHB gpp gnp gpn gnn hp hn pvdd 0 hbridge
 RREC hp rx 32
 LREC rx hn 1m

@@ -15,13 +15,16 @@ XQUANT Y1P Y1N Y2P Y2N P1 P1B P2 P2B P2E P2EB STB STBB VREF QP QN IB3 VCM VDD VS
 
 * state logic and bridge
 XLOGIC CLK D1 D0 TEN TS1 TS0 QP QN HOLD DPOS DNEG HPON HNON Q1 Q0 TENS VDD VSS state_logic
-XNOV HPON HNON GPP GNP GPN GNN VDD VSS nov_buf
+XNOV HPON HNON GPP GNP GPN GNN VDD VSS PVDD PVSS nov_buf
 XBRIDGE GPP GNP GPN GNN HP HN PVDD PVSS hbridge
+
+* supply decoupling
+XDECAP VDD VSS PVDD PVSS decap
 
 * power-on and missing-clock hold, integrator reset
 XGUARD CLK TENS HOLD RST VDD VSS guard
 
-* estimated wire loads
+* estimated wire loads, the bridge's nodes over its own substrate taps on PVSS
 XW1 P1 VSS cparasitic c=40f
 XW2 P1B VSS cparasitic c=40f
 XW3 P1E VSS cparasitic c=40f
@@ -42,12 +45,12 @@ XW17 DPOS VSS cparasitic c=30f
 XW18 DNEG VSS cparasitic c=30f
 XW19 HPON VSS cparasitic c=20f
 XW20 HNON VSS cparasitic c=20f
-XW21 GPP VSS cparasitic c=60f
-XW22 GNP VSS cparasitic c=60f
-XW23 GPN VSS cparasitic c=60f
-XW24 GNN VSS cparasitic c=60f
-XW25 HP VSS cparasitic c=300f
-XW26 HN VSS cparasitic c=300f
+XW21 GPP PVSS cparasitic c=60f
+XW22 GNP PVSS cparasitic c=60f
+XW23 GPN PVSS cparasitic c=60f
+XW24 GNN PVSS cparasitic c=60f
+XW25 HP PVSS cparasitic c=300f
+XW26 HN PVSS cparasitic c=300f
 XW27 VCM VSS cparasitic c=50f
 XW28 VREF VSS cparasitic c=100f
 XW29 CLK VSS cparasitic c=30f

@@ -1,15 +1,19 @@
 """Trim, then DC tracking of the whole circuit at one corner."""
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import subprocess
 import tomllib
+from contextlib import contextmanager
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from loop.run import FULL_SCALE, PERIOD, ROOT, Run, codes_for, edge_time, run_bench, simulate
+from loop.run import FULL_SCALE, METHOD, PARENTS, PERIOD, ROOT, Run, codes_for, deck, edge_time, run_bench, simulate
 from measure import MeasureError
 from measure.average import charge_corrected, sliding_corrected, sliding_windows, window_average
 from measure.common_mode import band_edges, range_margin, span_extremes
@@ -123,6 +127,38 @@ def rf_table(folder, header, netlist, temperature, supply):
     return dict(zip(RF_CODES, values))
 
 
+def trim_key(header, netlist, trim_supply, trim_temperature, reference):
+    """What the trim depends on: the header's model lines, the netlists, the trim decks and VREF.
+
+    The corner's temperature line is left out, because the trim runs set their own.
+    """
+    lines = [line.strip() for line in Path(header).read_text().splitlines()
+             if line.strip() and not line.startswith("*") and not line.strip().lower().startswith(".temp")]
+    files = [Path(netlist)] + [ROOT / "cells" / f"{parent}.spice" for parent in PARENTS]
+    lines += [hashlib.sha256(path.read_bytes()).hexdigest() for path in files]
+    lines += [deck(run, "HEADER", "NETLIST", METHOD) for run in trim_runs(trim_supply, trim_temperature)]
+    lines.append(repr(reference))
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:16]
+
+
+@contextmanager
+def held(path):
+    """An exclusive lock on path, released when the block ends or the process dies."""
+    with open(path, "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+def read_record(path):
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path} cannot be read ({error})") from None
+
+
 def gain_floor():
     """ota1's open-loop gain limit in dB, from the specification's ota1_gain row."""
     with open(ROOT / "signoff" / "demure_bridge.limits.toml", "rb") as handle:
@@ -197,14 +233,33 @@ def main():
     # sweep ota1's input common mode on a free core while they run
     # ota1's gain can dip and recover near the top of its range, so the band is the one that holds
     # the summing nodes' level set by RF, the cancel network and the VSS pair
+    # Corners that differ only in temperature and VDD (ss_hot and ss_cold) run the same trim decks,
+    # so within one sign-off run the first corner to take the lock runs them and records the code,
+    # and holds a second lock until its trim check is recorded; the others read both records.
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    key = trim_key(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], trim_supply, trim_temperature, reference)
+    shared = folder.parent
+    trim_record, check_record = shared / f"trim_{key}.json", shared / f"trim_check_{key}.json"
+    check_lock = open(shared / f"trim_check_{key}.lock", "a")
     print("trim: two runs at the reference code, and ota1's input common-mode range", flush=True)
     summing_level = design_sum_level(supply, reference)
+    every = []
     with ThreadPoolExecutor(max_workers=1) as pool:
         band = pool.submit(ota1_cm_range, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                            temperature, supply, gain_floor(), summing_level)
-        high, low = simulate(trim_runs(trim_supply, trim_temperature), folder)
+        with held(shared / f"trim_{key}.lock"):
+            first = not trim_record.exists()
+            if first:
+                fcntl.flock(check_lock, fcntl.LOCK_EX)
+                high, low = simulate(trim_runs(trim_supply, trim_temperature), folder)
+                every += [high, low]
+                measured, code = solve_trim(high, low, reference)
+                trim_record.write_text(json.dumps({"corner": corner, "gain": measured, "code": code}))
+            else:
+                record = read_record(trim_record)
+                measured, code = float(record["gain"]), int(record["code"])
+                print(f"trim: the trim runs are those of {record['corner']}, with the same models and trim conditions")
         cm_low, cm_high = band.result()
-    measured, code = solve_trim(high, low, reference)
     print(f"trim_gain_ref = {measured:.5f}")
     print(f"trim_code = {code}")
     print(f"ota1_cm_low_mv = {1000 * cm_low:.1f}")
@@ -213,17 +268,31 @@ def main():
     # run the DC points, and the trim check where the corner is away from the trim conditions
     # characterise the blocks for the model while the DC points run
     at_trim = supply == trim_supply and temperature == trim_temperature
-    print("DC points at the corner, at the trim code" + ("" if at_trim else ", and the trim check")
+    run_check = first and not at_trim
+    print("DC points at the corner, at the trim code" + (", and the trim check" if run_check else "")
           + ", and the model's block characterisation", flush=True)
     with ThreadPoolExecutor(max_workers=1) as pool:
         blocks = pool.submit(characterise, folder, code, mismatch=False)
-        done = simulate(point_runs(code, supply, at_trim, trim_supply, trim_temperature), folder)
+        done = simulate(point_runs(code, supply, not run_check, trim_supply, trim_temperature), folder)
         parameters = blocks.result()
+    every += done
     points = done[:len(LEVELS)]
-    check = points[LEVELS.index(TRIM_LEVEL)] if at_trim else done[-1]
+
     # the trim check is judged against the target, which sits below 1 by half of RF's drift
     expected = TRIM_TARGET * TRIM_LEVEL * FULL_SCALE
-    print(f"trim_check_err_pct = {100 * (averaged_output(check)[0] - expected) / FULL_SCALE:.4f}")
+    if at_trim or run_check:
+        check = points[LEVELS.index(TRIM_LEVEL)] if at_trim else done[-1]
+        check_error = 100 * (averaged_output(check)[0] - expected) / FULL_SCALE
+        if first:
+            check_record.write_text(json.dumps({"corner": corner, "error": check_error}))
+            fcntl.flock(check_lock, fcntl.LOCK_UN)
+    else:
+        fcntl.flock(check_lock, fcntl.LOCK_EX)
+        record = read_record(check_record)
+        check_error = float(record["error"])
+        print(f"trim: the trim check is that of {record['corner']}")
+    check_lock.close()
+    print(f"trim_check_err_pct = {check_error:.4f}")
 
     judged = []
     for level, run in zip(LEVELS, points):
@@ -250,7 +319,6 @@ def main():
     difference = max(abs(model - output) for (_, _, output), model in zip(judged, modelled))
     print(f"model_err_pct = {100 * difference / FULL_SCALE:.4f}")
 
-    every = [high, low, *done]
     print(f"cpu_s_per_clock = {max(run.cpu_seconds for run in every) / CLOCKS:.3f}")
     return 0
 

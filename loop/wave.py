@@ -6,12 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from loop.run import FULL_SCALE, PERIOD, ROOT, Run, edge_time, run_bench, simulate, stream
+from loop.run import FULL_SCALE, PERIOD, ROOT, TYPICAL_CODE, Run, edge_time, run_bench, simulate, stream
 
 CLOCKS = 180
 SINE_CLOCKS = 320
 SINE_START = 20
-TYPICAL_CODE = 54
 PICTURE = ROOT / "doc" / "waves_tt.png"
 
 
@@ -51,7 +50,7 @@ def main():
     axes[3].plot(microseconds, data["v(x1.y2p)"] - data["v(x1.y2n)"], linewidth=0.5)
     axes[3].set_ylabel("y2, V")
     axes[3].set_xlabel("time, us")
-    figure.suptitle("demure-bridge schematic at tt, code 54: half a period of 20 kHz at -6 dBFS (make sim)", fontsize=9)
+    figure.suptitle(f"demure-bridge schematic at tt, code {TYPICAL_CODE}: half a period of 20 kHz at -6 dBFS (make sim)", fontsize=9)
     figure.tight_layout()
     PICTURE.parent.mkdir(exist_ok=True)
     figure.savefig(PICTURE, dpi=90)

@@ -58,12 +58,31 @@ def sliding_windows(time, output, state, starts, clocks, period):
     return np.array(averages), np.array(changes)
 
 
+def corrected_windows(time, output, state, starts, clocks, period, integrator_ratio):
+    """Charge-corrected averages over windows of `clocks` periods from each start."""
+    averages, changes = sliding_windows(time, output, state, starts, clocks, period)
+    return np.array([charge_corrected(average, 0.0, change, clocks, integrator_ratio)
+                     for average, change in zip(averages, changes)])
+
+
 def sliding_corrected(time, output, state, starts, clocks, period, integrator_ratio):
     """Mean and spread of charge-corrected averages over windows of `clocks` periods from each start.
 
     Charge held outside the first integrator (the RF lines' own capacitance) makes single windows err
     by a bounded amount that depends on where they end; the mean over neighbouring starts cancels it.
     """
-    averages, changes = sliding_windows(time, output, state, starts, clocks, period)
-    values = [charge_corrected(average, 0.0, change, clocks, integrator_ratio) for average, change in zip(averages, changes)]
+    values = corrected_windows(time, output, state, starts, clocks, period, integrator_ratio)
     return float(np.mean(values)), float(np.max(values) - np.min(values))
+
+
+def median_level(values):
+    """Median of the corrected window averages.
+
+    The few windows that end next to a bridge edge err by about 10 mV either way while the rest
+    agree within 0.2 mV, and 8 starts do not always cancel them, so a change between two runs much
+    finer than 10 mV is read from the median.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite window average to take the median of")
+    return float(np.median(values))

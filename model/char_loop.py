@@ -23,6 +23,7 @@ FIRST_EDGE = 200e-9
 PIN_OHM = 200
 PACKAGE_OHM = 0.2
 PACKAGE_HENRY = 1e-9
+PACKAGE_FARAD = 1e-12
 LOAD_CURRENT = 28e-3
 WORKERS = 3
 
@@ -112,6 +113,7 @@ def package_pins(copy="", rails=("vdd", "vss", "pvdd", "pvss")):
         board = f"{rail}_board" if rail in ("vdd", "pvdd") else "0"
         chip = rail + copy
         lines += [f"RPIN_{chip.upper()} {board} {chip}_pin {PACKAGE_OHM:g}",
+                  f"CPKG_{chip.upper()} {chip}_pin 0 {PACKAGE_FARAD:g}",
                   f"LPIN_{chip.upper()} {chip}_pin {chip} {PACKAGE_HENRY:g}"]
     return lines
 
@@ -172,11 +174,12 @@ def quantizer(gate_loads=True, vss="0"):
 def bridge_path():
     return [
         "XLOGIC clk d1 d0 ten ts1 ts0 qp qn hold dpos dneg hpon hnon q1 q0 tens vdd vss state_logic",
-        "XNOV hpon hnon gpp gnp gpn gnn vdd vss nov_buf",
+        "XNOV hpon hnon gpp gnp gpn gnn vdd vss pvdd pvss nov_buf",
+        "XDECAP vdd vss pvdd pvss decap",
         "XHB gpp gnp gpn gnn hp hn pvdd pvss hbridge",
         "CQ1 q1 vss 100f",
         "CQ0 q0 vss 100f",
-    ] + wires(["dpos", "dneg", "hpon", "hnon", "gpp", "gnp", "gpn", "gnn", "hp", "hn"], "vss")
+    ] + wires(["dpos", "dneg", "hpon", "hnon"], "vss") + wires(["gpp", "gnp", "gpn", "gnn", "hp", "hn"], "pvss")
 
 
 def differential(name, corner, points):
@@ -321,7 +324,7 @@ def switch_deck(header, netlist, corner):
     for copy, (high, low) in (("a", ("hpon", "hnon")), ("b", ("hnon", "hpon"))):
         lines += package_pins(f"_{copy}")
         lines += [f"R{high.upper()}_{copy} vdd_board {high}_{copy} {PIN_OHM}", f"R{low.upper()}_{copy} {low}_{copy} 0 {PIN_OHM}",
-                  f"XNOV_{copy} hpon_{copy} hnon_{copy} gpp_{copy} gnp_{copy} gpn_{copy} gnn_{copy} vdd_{copy} vss_{copy} nov_buf",
+                  f"XNOV_{copy} hpon_{copy} hnon_{copy} gpp_{copy} gnp_{copy} gpn_{copy} gnn_{copy} vdd_{copy} vss_{copy} pvdd_{copy} pvss_{copy} nov_buf",
                   f"XHB_{copy} gpp_{copy} gnp_{copy} gpn_{copy} gnn_{copy} hp_{copy} hn_{copy} pvdd_{copy} pvss_{copy} hbridge",
                   f"ILOAD_{copy} {high[:2]}_{copy} {low[:2]}_{copy} {LOAD_CURRENT:g}", ""]
     lines += ["* both switches off"] + package_pins("_c", ("pvdd", "pvss"))

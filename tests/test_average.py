@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from measure import average
 from measure.average import MeasureError, charge_corrected, read_columns, sliding_corrected, value_at, window_average
 
 
@@ -96,3 +97,21 @@ def test_sliding_mean_needs_a_start():
     time = np.linspace(0, 10, 11)
     with pytest.raises(MeasureError):
         sliding_corrected(time, time, time, [], 2, 1.0, 8.0)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([447.52, 447.53, 438.84, 447.69, 456.79, 447.49, 438.80, 456.77], 447.525),
+    ([447.50, 436.34, 447.71, 447.71, 458.87, 447.51, 437.00, 447.75], 447.61),
+    ([1.0, 2.0, 9.0], 2.0),
+    ([9.0, 2.0, 1.0], 2.0),
+])
+def test_median_level_known_answer(values, expected):
+    print(f"checking the median of {values}")
+    assert average.median_level(values) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")], [float("inf")]])
+def test_median_level_garbled_input_fails(values):
+    print(f"checking that {values} fails")
+    with pytest.raises(MeasureError):
+        average.median_level(values)

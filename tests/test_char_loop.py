@@ -304,13 +304,19 @@ def test_bridge_decks_feed_every_rail_through_its_own_pin():
         assert any(line[-1] == "hbridge" for line in blocks) and any(line[-1] == "nov_buf" for line in blocks)
 
         # check each block's rails: 1 nH from the chip node, then 0.2 ohm from the board's node
+        # nov_buf's last stages sit on PVDD and PVSS, its other stages on VDD and VSS
         for line in blocks:
-            supply, ground = line[-3], line[-2]
-            assert ground.startswith("pvss" if line[-1] == "hbridge" else "vss")
-            for chip, board in ((supply, f"{supply.split('_')[0]}_board"), (ground, "0")):
-                _, pin, _, henry = inductors[chip]
-                assert float(henry) == pytest.approx(1e-9)
-                assert resistors[pin][1] == board and float(resistors[pin][3]) == pytest.approx(0.2)
+            rails = [(line[-3], line[-2])]
+            if line[-1] == "nov_buf":
+                rails = [(line[-5], line[-4]), (line[-3], line[-2])]
+                assert rails[0][1].startswith("vss") and rails[1][1].startswith("pvss")
+            else:
+                assert rails[0][1].startswith("pvss" if line[-1] == "hbridge" else "vss")
+            for supply, ground in rails:
+                for chip, board in ((supply, f"{supply.split('_')[0]}_board"), (ground, "0")):
+                    _, pin, _, henry = inductors[chip]
+                    assert float(henry) == pytest.approx(1e-9)
+                    assert resistors[pin][1] == board and float(resistors[pin][3]) == pytest.approx(0.2)
 
 
 def pwl_of(deck, source):

@@ -12,8 +12,8 @@ VQP qps 0 pwl(0 0 514n 0 515n {vdd} 670n {vdd} 671n 0)
 VQN qns 0 pwl(0 0 826n 0 827n {vdd} 983n {vdd} 984n 0)
 RQP qps qp 200
 RQN qns qn 200
-VTEN tens 0 pwl(0 0 1700n 0 1701n {vdd})
-RTEN tens ten 200
+VTEN ten_source 0 pwl(0 0 1700n 0 1701n {vdd})
+RTEN ten_source ten 200
 RTS1 vdd ts1 200
 RTS0 vdd ts0 200
 RHOLD hold 0 200

@@ -207,8 +207,10 @@ def deck(run, header, netlist, method):
 # one integration method and one set of tolerances for every loop run; a run that stops fails its
 # bench (design note on loop transients stopping). KLU solves the circuit matrix: with the
 # extracted core's coupling capacitors, a run took about 1.5 times as long with ngspice's
-# default sparse solver (design note on the extracted core's simulation time).
-METHOD = "klu method=gear reltol=1e-4"
+# default sparse solver (design note on the extracted core's simulation time). KLU takes a
+# relative pivot threshold of 1e-2 rather than 1e-3: with the supply pins' inductors, runs stopped
+# with "timestep too small" at a pin node under the default threshold.
+METHOD = "klu method=gear reltol=1e-4 pivrel=1e-2"
 
 
 def _ngspice(run, folder, header, netlist, method):

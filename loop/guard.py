@@ -1,12 +1,9 @@
 """Guard of the whole circuit: CLK stopped, and test mode entered and left."""
 
-import os
-from pathlib import Path
-
 import numpy as np
 
 from loop.dc import CLOCKS, INTEGRATOR_RATIO, SAMPLE_BEFORE_EDGE, SETTLE, STARTS, WINDOW
-from loop.run import FIRST_EDGE, FULL_SCALE, PERIOD, RAMP, TYPICAL_CODE, Run, codes_for, run_bench, simulate
+from loop.run import FIRST_EDGE, FULL_SCALE, PERIOD, RAMP, TYPICAL_CODE, Run, codes_for
 from measure import MeasureError
 from measure.average import corrected_windows, median_level
 from measure.bridge import nov_figures
@@ -194,16 +191,11 @@ def test_figures(run, supply):
             "test_track_pct": tracking(run, restart)}
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    supply = float(os.environ["SIGNOFF_VDD"])
-    print(f"guard_loop at {os.environ.get('SIGNOFF_CORNER')}: CLK stopped, test mode", flush=True)
-    stop, test = simulate([stop_run(supply), test_run(supply)], folder, workers=2)
+def guard_runs(supply):
+    return [stop_run(supply), test_run(supply)]
+
+
+def report_guard(stop, test, supply):
     for figures in (stop_figures(stop, supply), test_figures(test, supply)):
         for name, value in figures.items():
             print(f"{name} = {value:.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    run_bench("guard_loop", main)

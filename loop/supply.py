@@ -1,11 +1,8 @@
 """DC supply rejection of the whole circuit, and its power-up hold."""
 
-import os
-from pathlib import Path
-
 from loop.dc import CLOCKS
 from loop.guard import BRIDGE_PROBES, LEVEL, late_figures, late_start, recovered_average, recovered_median
-from loop.run import FULL_SCALE, TYPICAL_CODE, Run, codes_for, run_bench, simulate
+from loop.run import FULL_SCALE, TYPICAL_CODE, Run, codes_for
 
 # PVDD 10% below and above VDD
 POWER_STEPS = {"low": 0.9, "high": 1.1}
@@ -26,12 +23,10 @@ def rejection(outputs):
     return 100.0 * abs(outputs["high"] - outputs["low"]) / FULL_SCALE
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    supply = float(os.environ["SIGNOFF_VDD"])
-    print(f"supply_dc at {os.environ.get('SIGNOFF_CORNER')}: +1/2 of full scale, PVDD low and high, CLK late", flush=True)
+def report_supply(runs, supply):
+    """Print each PVDD level's output and late-clock figures, the change, and the worse late-clock figures."""
     outputs, late = {}, {}
-    for tag, run in zip(POWER_STEPS, simulate(supply_runs(supply), folder, workers=2)):
+    for tag, run in zip(POWER_STEPS, runs):
         outputs[tag] = recovered_median(run, 0)
         print(f"pvdd_{tag}_v = {run.power:g}")
         print(f"out_pvdd_{tag}_mv = {1000 * outputs[tag]:.3f}")
@@ -42,8 +37,3 @@ def main():
     print(f"pvdd_change_pct = {rejection(outputs):.4f}")
     for name, value in late.items():
         print(f"{name} = {value:.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    run_bench("supply_dc", main)

@@ -24,7 +24,7 @@ ZERO_SHARE = 0.1
 TEST_STATE = 1
 
 BRIDGE_PROBES = ["v(x1.hpon)", "v(x1.hnon)", "v(x1.gpp)", "v(x1.gnp)", "v(x1.gpn)", "v(x1.gnn)",
-                 "v(pvdd)", "v(pvss)", "v(vdd)", "v(vss)", "v(x1.rst)"]
+                 "v(pvdd)", "v(vdd)", "v(x1.rst)"]
 CURRENT_PROBES = [f"@n.x1.xbridge.xm{device}.nsg13_lv_{kind}[ids]"
                   for device, kind in (("pp", "pmos"), ("np", "nmos"), ("pn", "pmos"), ("nn", "nmos"))]
 THRESHOLD_PROBES = ["@n.xrep.xmnn.nsg13_lv_nmos[vth]", "@n.xrep.xmpp.nsg13_lv_pmos[vth]"]
@@ -163,12 +163,15 @@ def late_figures(run, supply):
 
 
 def bridge_table(data):
-    """The loop run's bridge nodes under the names of bridge_nov's columns."""
+    """The loop run's bridge nodes under the names of bridge_nov's columns; the loop runs tie VSS and
+    PVSS to ground."""
     names = {"v(hpon)": "v(x1.hpon)", "v(hnon)": "v(x1.hnon)", "v(gpp)": "v(x1.gpp)", "v(gnp)": "v(x1.gnp)",
              "v(gpn)": "v(x1.gpn)", "v(gnn)": "v(x1.gnn)", "v(hp)": "v(hp)", "v(hn)": "v(hn)",
-             "v(pvdd)": "v(pvdd)", "v(pvss)": "v(pvss)", "v(vdd)": "v(vdd)", "v(vss)": "v(vss)",
+             "v(pvdd)": "v(pvdd)", "v(vdd)": "v(vdd)",
              "idpp": CURRENT_PROBES[0], "idnp": CURRENT_PROBES[1], "idpn": CURRENT_PROBES[2], "idnn": CURRENT_PROBES[3]}
-    return {"time": data["time"], **{column: data[probe] for column, probe in names.items()}}
+    ground = np.zeros_like(data["time"])
+    return {"time": data["time"], "v(pvss)": ground, "v(vss)": ground,
+            **{column: data[probe] for column, probe in names.items()}}
 
 
 def test_figures(run, supply):

@@ -14,7 +14,7 @@ from measure import MeasureError
 BLOCKS = ["guard", "bias", "clkgen", "logic_dff", "state_logic", "nov_buf", "hbridge", "int1_core",
           "ota2", "int2_sc", "int2_cmfb", "cmp"]
 PERTURBATION = "0.1f"
-REFERENCE_METHOD = "klu method=gear reltol=1e-5 pivrel=1e-2"
+REFERENCE_METHOD = "klu method=gear reltol=1e-5"
 REFERENCE_CORNERS = ["tt", "ss_hot"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "m": 4, "q": 3}

@@ -20,9 +20,6 @@ EDGE = 1e-9
 FULL_SCALE = 0.9
 RECEIVER_OHM = 32.0
 RECEIVER_HENRY = 1e-3
-PIN_OHM = 0.2
-PIN_HENRY = 1e-9
-PIN_FARAD = 1e-12
 # the trim code that loop_dc solves at tt, for the runs at tt that do not trim
 TYPICAL_CODE = 50
 
@@ -122,21 +119,6 @@ def _clock(run, supply):
     return f"VCLK clk_source 0 pwl({' '.join(points)})"
 
 
-def _pins():
-    """Package pins of the four supplies; VSS and PVSS return to the board's ground apart.
-
-    Each pin's own capacitance sits between its resistance and its inductance. Without it the node
-    between them carried no charge, and a run stopped there with "timestep too small" at the first
-    CLK edge.
-    """
-    lines = []
-    for pin, board, chip in (("VDD", "vdd_board", "vdd"), ("VSS", "0", "vss"),
-                             ("PVDD", "pvdd_board", "pvdd"), ("PVSS", "0", "pvss")):
-        lines += [f"RPIN_{pin} {board} {chip}_pin {PIN_OHM:g}", f"CPKG_{pin} {chip}_pin 0 {PIN_FARAD:g}",
-                  f"LPIN_{pin} {chip}_pin {chip} {PIN_HENRY:g}"]
-    return lines
-
-
 def deck(run, header, netlist, method):
     supply = run.supply
     power = supply if run.power is None else run.power
@@ -151,10 +133,9 @@ def deck(run, header, netlist, method):
     lines += [
         "",
         "* supplies ramp up before the clock starts",
-        f"VSUPPLY vdd_board 0 pwl(0 0 {RAMP:g} {supply:g})",
-        f"VPOWER pvdd_board 0 pwl(0 0 {RAMP:g} {power:g})",
-        *_pins(),
-        "IREF vdd_board ibias 10u",
+        f"VSUPPLY vdd 0 pwl(0 0 {RAMP:g} {supply:g})",
+        f"VPOWER pvdd 0 pwl(0 0 {RAMP:g} {power:g})",
+        "IREF vdd ibias 10u",
         f"VVREF vref_source 0 pwl(0 0 {RAMP:g} {FULL_SCALE:g})",
         "RVREF vref_source vref 20",
         "",
@@ -169,7 +150,7 @@ def deck(run, header, netlist, method):
         "* static pins",
     ]
     for bit, value in enumerate(trim_bits):
-        lines.append(f"RTRIM{bit} {'vdd_board' if value else '0'} trim{bit} 200")
+        lines.append(f"RTRIM{bit} {'vdd' if value else '0'} trim{bit} 200")
     if run.test:
         ten = [(time, enable) for time, enable, _ in run.test]
         ts1 = [(time, code < 0) for time, _, code in run.test]
@@ -178,14 +159,12 @@ def deck(run, header, netlist, method):
             lines += [f"V{pin.upper()} {pin}_source 0 pwl({_steps(changes, supply)})", f"R{pin.upper()} {pin}_source {pin} 200"]
     else:
         lines += ["RTEN 0 ten 200", "RTS1 0 ts1 200", "RTS0 0 ts0 200"]
-    lines += ["CQ1 q1 vss 100f", "CQ0 q0 vss 100f", ""]
-    # pad and ESD capacitance of each input pin, to the chip's VSS; without it the pins are
-    # gate-only nodes on which ngspice's timestep collapsed in about one run in five
-    # Returned to the board's ground instead, these 15 pF rang against the supply pins' inductance
-    # at about 2.5 GHz.
+    lines += ["CQ1 q1 0 100f", "CQ0 q0 0 100f", ""]
+    # pad and ESD capacitance of each input pin; without it the pins are gate-only nodes on which
+    # ngspice's timestep collapsed in about one run in five
     pins = ["clk", "d1", "d0", "vref", "ibias", "ten", "ts1", "ts0"] + [f"trim{bit}" for bit in range(7)]
-    lines += [f"CPIN_{pin} {pin} vss 1p" for pin in pins] + [""]
-    lines.append("X1 vdd vss pvdd pvss clk vref ibias d1 d0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ten ts1 ts0 hp hn q1 q0 demure_bridge")
+    lines += [f"CPIN_{pin} {pin} 0 1p" for pin in pins] + [""]
+    lines.append("X1 vdd 0 pvdd 0 clk vref ibias d1 d0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ten ts1 ts0 hp hn q1 q0 demure_bridge")
     if run.extra:
         lines += [""] + run.extra
     if run.receiver:
@@ -207,10 +186,8 @@ def deck(run, header, netlist, method):
 # one integration method and one set of tolerances for every loop run; a run that stops fails its
 # bench (design note on loop transients stopping). KLU solves the circuit matrix: with the
 # extracted core's coupling capacitors, a run took about 1.5 times as long with ngspice's
-# default sparse solver (design note on the extracted core's simulation time). KLU takes a
-# relative pivot threshold of 1e-2 rather than 1e-3: with the supply pins' inductors, runs stopped
-# with "timestep too small" at a pin node under the default threshold.
-METHOD = "klu method=gear reltol=1e-4 pivrel=1e-2"
+# default sparse solver (design note on the extracted core's simulation time).
+METHOD = "klu method=gear reltol=1e-4"
 
 
 def _ngspice(run, folder, header, netlist, method):

@@ -124,16 +124,13 @@ def test_deck_data_follows_the_stopped_clock():
     assert points[2] == pytest.approx(run.edge(2) + 3e-9)
 
 
-def test_deck_supply_pins_and_test_pins():
-    print("checking the supply pins, PVDD and the test pins in a deck")
+def test_deck_power_and_test_pins():
+    print("checking PVDD and the test pins in a deck")
     run = Run("test", [0] * 8, 50, VDD, power=1.32, test=[(RAMP, False, 1), (2e-6, True, 1), (2.5e-6, False, 1)])
     text = deck(run, "h", "n", "m")
-    for pin, board, chip in (("VDD", "vdd_board", "vdd"), ("VSS", "0", "vss"), ("PVDD", "pvdd_board", "pvdd"), ("PVSS", "0", "pvss")):
-        assert f"RPIN_{pin} {board} {chip}_pin 0.2" in text
-        assert f"CPKG_{pin} {chip}_pin 0 1e-12" in text
-        assert f"LPIN_{pin} {chip}_pin {chip} 1e-09" in text
-    assert "X1 vdd vss pvdd pvss clk" in text
-    assert "VPOWER pvdd_board 0 pwl(0 0 1e-06 1.32)" in text
+    assert "X1 vdd 0 pvdd 0 clk" in text
+    assert "VSUPPLY vdd 0 pwl(0 0 1e-06 1.2)" in text
+    assert "VPOWER pvdd 0 pwl(0 0 1e-06 1.32)" in text
     ten = re.search(r"VTEN ten_source 0 pwl\(([^)]*)\)", text).group(1).split()
     assert [float(value) for value in ten[2::2]] == pytest.approx([2e-6, 2e-6 + EDGE, 2.5e-6, 2.5e-6 + EDGE])
     ts1 = re.search(r"VTS1 ts1_source 0 pwl\(([^)]*)\)", text).group(1)

@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: test unit signoff bench sim fullscale match checks method-check crossings layout pex layout-png \
-	qsum q-delay qsum-params
+	qsum q-delay qsum-params guard-runs
 
 # unit tests of the measurement code, then every sign-off configuration
 test: unit signoff
@@ -62,6 +62,10 @@ checks: $(VENV)/ready pex
 	for bench in clkgen_timing state_logic_check guard_check int2_step bridge_power; do \
 		signoff sim signoff/demure_bridge.toml $$bench --corner tt || exit $$?; \
 	done
+
+# the guard's runs (CLK stopped, test mode) and the DC supply rejection on the whole circuit at tt, outside CI
+guard-runs: $(VENV)/ready pex
+	signoff sim signoff/demure_bridge.toml guard_loop --corner tt
 
 # loop runs under the chosen integration settings, perturbed, and against reltol = 1e-5, outside CI
 method-check: $(VENV)/ready pex

@@ -64,16 +64,20 @@ marked *open* names the part of the work that will cover it and stands in ``sign
        receiver, and the restart clicks.
      - The guard holds state 0 and resets both integrators until CLK runs, and releases them on a
        rising CLK edge.
-     - ``guard_check`` (CLK stopped for 5 us: hold within 0.5 us, release on restart) and every loop
-       transient, which starts from a supply ramp; the clock-stop and late-clock runs on the whole
-       circuit are *open*.
+     - ``guard_check`` (the guard alone) and, on the whole circuit at tt, ``make guard-runs``: CLK
+       stopped for 5 us, and CLK starting 5 us after the supply ramp (bridge at 0 in 0.39 us, tracking
+       within 0.37% after each start). The runs take CI past 30 minutes, so they stand *open* in
+       ``signoff/pending`` (guard-runs).
    * - DR7
      - medium
      - A forced state rails int1, an asynchronous TEN can cut a dead time short, and leaving test mode
        gives clocks of opposite full scale.
      - TEN passes two flip-flops and TS one on CLK before the state mux, and the guard holds both
        integrators in reset while the synchronised TEN is high.
-     - ``state_logic_check`` and ``guard_check``; the TEN toggle run on the whole circuit is *open*.
+     - ``state_logic_check`` and ``guard_check``; on the whole circuit at tt, ``make guard-runs`` raises
+       TEN with TS = +1 and releases it with the loop running, both 0.3 of a clock after a CLK edge
+       (the bridge holds TS after 1.72 clocks, 0.71 uA of shoot-through, tracking 0.38% after the
+       release); outside CI, *open* (guard-runs).
    * - DR8
      - medium
      - Production test logic that registers Q on the rising CLK edge races the quantizer's decision,
@@ -97,7 +101,7 @@ marked *open* names the part of the work that will cover it and stands in ``sign
        off switch sees more than the kit's 1.5 V.
      - The dead time at ff_cold is held near 1.2 to 2 ns, and the peak is recorded. Three attempts to
        bring it within 1.65 V are recorded in the design note on overstress (see RV1).
-     - ``bridge_nov`` prints ``vds_peak_v`` (1.70 to 1.84 V over the corners); *open* (overstress).
+     - ``bridge_nov`` prints ``vds_peak_v`` (1.74 to 1.85 V over the corners with the supply pins); *open* (overstress).
    * - SR1
      - medium
      - A P/N mismatch of RF, the cancel resistors or the CS1 halves puts a term in |output| into the
@@ -132,7 +136,7 @@ marked *open* names the part of the work that will cover it and stands in ``sign
      - ``ota2_ac`` at every corner.
    * - RV1
      - high
-     - The power devices see 1.70 to 1.84 V of Vds and about as much Vgd in every dead time, above the
+     - The power devices see 1.70 to 1.84 V of Vds (1.74 to 1.85 V with the supply pins) and about as much Vgd in every dead time, above the
        kit's 1.65 V rating, and the cancel network's NOR takes HP and HN, which swing a diode drop past
        the rails, on its gates.
      - The NOR takes the bridge requests HPON and HNON. Wider switches, a shorter dead time and off
@@ -179,11 +183,16 @@ marked *open* names the part of the work that will cover it and stands in ``sign
      - medium
      - Every loop and bridge bench feeds the supplies ideally and ties VSS and PVSS to one node, so
        nothing shows the loop rejecting supply noise.
-     - PVDD ripple runs on the model; *open*: pin impedance on every supply with the grounds apart
-       and a DC supply-rejection row.
-     - ``ripple_217`` and ``ripple_1k`` rows on ``model_audio`` (100 mV peak at +1/2 of full scale,
-       with the worst mismatch sample), met at -85.5 dBFS or below in the CI run of 49730b9 (design note
-       on P/N mismatch in the loop model); the supply pins and the DC case are *open*.
+     - The bridge benches and the model's bridge characterisation feed VDD, VSS, PVDD and PVSS each
+       through a package pin of 0.2 ohm, 1 nH and 1 pF, with VSS and PVSS returned apart. The pins
+       first made the rails ring and the bridge shoot through, so the IP gained a decap cell and
+       nov_buf's last stages moved to PVDD and PVSS (design note on supply pins and on-chip
+       decoupling). PVDD ripple runs on the model. *Open*: the loop benches still feed the supplies
+       ideally, because with the pins CI took 35 minutes (``loop-supply-pins``).
+     - ``bridge_nov``, ``bridge_ron``; ``make guard-runs`` at tt (+1/2 of full scale at PVDD 1.08 and
+       1.32 V with VDD at 1.2 V, on ideal supplies, 0.0078% of full scale against 0.1%; outside CI,
+       *open* as supply-rejection); ``ripple_217`` and ``ripple_1k``
+       rows on ``model_audio`` (100 mV peak at +1/2 of full scale, with the worst mismatch sample).
    * - RV6
      - high
      - The cancel copies' bypass NMOS sat on the node between the two copies, about (VDD + Vsum)/2

@@ -1,4 +1,4 @@
-"""Trim, then DC tracking of the whole circuit at one corner, with the guard and DC supply runs at tt."""
+"""Trim, then DC tracking of the whole circuit at one corner."""
 
 import fcntl
 import hashlib
@@ -241,16 +241,7 @@ def main():
     shared = folder.parent
     trim_record, check_record = shared / f"trim_{key}.json", shared / f"trim_check_{key}.json"
     check_lock = open(shared / f"trim_check_{key}.lock", "a")
-    # at the trim conditions (tt), run the guard's and the DC supply-rejection runs beside the rest,
-    # on the typical trim code, from the start
-    from loop.guard import guard_runs, report_guard
-    from loop.supply import report_supply, supply_runs
     at_trim = supply == trim_supply and temperature == trim_temperature
-    background = ThreadPoolExecutor(max_workers=1)
-    extras = background.submit(simulate, guard_runs(supply) + supply_runs(supply), folder) if at_trim else None
-    if at_trim:
-        print("guard and PVDD runs: CLK stopped, test mode, PVDD low and high", flush=True)
-
     print("trim: two runs at the reference code, and ota1's input common-mode range", flush=True)
     summing_level = design_sum_level(supply, reference)
     every = []
@@ -328,12 +319,6 @@ def main():
     difference = max(abs(model - output) for (_, _, output), model in zip(judged, modelled))
     print(f"model_err_pct = {100 * difference / FULL_SCALE:.4f}")
 
-    # the guard's and the supply-rejection figures
-    if extras:
-        stop, test, *powered = extras.result()
-        report_guard(stop, test, supply)
-        report_supply(powered, supply)
-    background.shutdown()
     print(f"cpu_s_per_clock = {max(run.cpu_seconds for run in every) / CLOCKS:.3f}")
     return 0
 

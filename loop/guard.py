@@ -1,9 +1,12 @@
-"""Guard of the whole circuit: CLK stopped, and test mode entered and left."""
+"""Guard of the whole circuit (CLK stopped, test mode entered and left) and its DC supply rejection."""
+
+import os
+from pathlib import Path
 
 import numpy as np
 
 from loop.dc import CLOCKS, INTEGRATOR_RATIO, SAMPLE_BEFORE_EDGE, SETTLE, STARTS, WINDOW
-from loop.run import FIRST_EDGE, FULL_SCALE, PERIOD, RAMP, TYPICAL_CODE, Run, codes_for
+from loop.run import FIRST_EDGE, FULL_SCALE, PERIOD, RAMP, TYPICAL_CODE, Run, codes_for, run_bench, simulate
 from measure import MeasureError
 from measure.average import corrected_windows, median_level
 from measure.bridge import nov_figures
@@ -202,3 +205,19 @@ def report_guard(stop, test, supply):
     for figures in (stop_figures(stop, supply), test_figures(test, supply)):
         for name, value in figures.items():
             print(f"{name} = {value:.4f}")
+
+
+def main():
+    from loop.supply import report_supply, supply_runs
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    print(f"guard_loop at {os.environ.get('SIGNOFF_CORNER')}: CLK stopped, test mode, PVDD low and high", flush=True)
+    stop, test, *powered = simulate(guard_runs(supply) + supply_runs(supply), folder)
+    report_guard(stop, test, supply)
+    report_supply(powered, supply)
+    return 0
+
+
+if __name__ == "__main__":
+    run_bench("guard_loop", main)

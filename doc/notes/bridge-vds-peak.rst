@@ -4,9 +4,9 @@ Overstress of the bridge devices in the dead time
 During every dead time the receiver's current drives the output a diode drop past a rail. The off
 switch then sees the supply plus that drop as Vds, and about as much as Vgd, against the 1.65 V that
 the kit's process specification rates for V_GS (the model header gives 1.5 V for Vds). bridge_nov
-prints the peak |Vds|, |Vgd| and |Vgs| of each power device, the peak of each power gate against VDD
-and ground (which bounds the drivers' last stages), and each one's longest time above 1.65 V within
-one clock. ``vds_peak_v``, ``vgd_peak_v`` and ``over_ns_per_clock`` are the worst of these.
+prints the peak |Vds|, |Vgd| and |Vgs| of each power device (the NMOS taken against PVSS), the peak
+of each power gate against the chip's VDD and VSS nodes, and each one's longest time above 1.65 V
+within one clock. ``vds_peak_v``, ``vgd_peak_v`` and ``over_ns_per_clock`` are the worst of these.
 
 The cancel network's NOR took HP and HN on its gates, so it saw the same overshoot. It now takes the
 bridge requests HPON and HNON, which stay inside the rails. CX then leads the bridge by the drivers'
@@ -79,3 +79,7 @@ Result
 
 None of the attempts is kept. The overstress stays open in ``signoff/pending`` with the figures of
 the design as built, for the datasheet and a reliability review.
+
+With the supply pins (design note on supply pins and on-chip decoupling), the CI run of commit
+0e9eefd read a peak Vds of 1.74 to 1.85 V and a peak Vgd of 1.69 to 1.85 V over the corners, up to
+2.8 ns a clock above 1.65 V (at ss_cold).

@@ -121,3 +121,7 @@ Since int1_core was drawn, every loop run simulates its extracted netlist and us
 solver (design note on the extracted core's simulation time). The method check has not been run on
 these decks. In the CI run of commit bd6cecb all 26 loop runs of ``loop_dc`` and ``power`` finished
 without a stop, and ``method_check`` now perturbs the extracted core in place of ota1 and rf_array.
+
+With the supply pins' inductors in the loop decks, four loop decks stopped at a pin node under KLU
+(design note on supply pins and on-chip decoupling). The loop benches feed the supplies ideally
+again, with the settings above.

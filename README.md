@@ -28,15 +28,20 @@ amplifier with digital input" (section III.1, the analog sigma-delta modulator).
 
 ## Results
 
-The figures below come from the `.ci/run` of 2026-12-24 on a clean clone of commit 49730b9, at the
-four locked corners, which took 24 minutes 58 seconds (187 CPU-minutes) on this machine's 8 cores
-with nothing else running. Both `signoff/int1_core.toml` and `signoff/demure_bridge.toml` ended
-SIGNOFF PASS; the parts not built yet stand in `signoff/pending` under keys without a colon. The column "extracted core" simulates int1_core's
+The figures below come from the `.ci/run` of 2026-12-24 on a clean clone of commit 0e9eefd, at the
+four locked corners, which took 32 minutes 51 seconds (241 CPU-minutes) on this machine's 8 cores
+with no other simulation running. Both `signoff/int1_core.toml` and `signoff/demure_bridge.toml` ended
+SIGNOFF PASS; the parts not built yet stand in `signoff/pending` under keys without a colon. That
+run also held the guard's runs and the DC supply runs in `loop_dc` at tt, which took it past CI's
+30 minutes; they have since moved to `make guard-runs`, and the decks that CI still runs are
+unchanged. The column "extracted core" simulates int1_core's
 extracted layout (Magic, capacitance only, reduced as in Layout) with every other block as its
 schematic; the column "schematic" is the CI run of 2026-12-23 on commit df75cdf, before int1_core
-was drawn, whose cells are the same. Blocks other than int1_core are not drawn, so their rows have
-schematic figures only (transistor level, with junction areas and estimated wire loads between the
-blocks). The rows marked "model" come from the loop model with its parameters characterised from the
+was drawn, whose cells are the same except the decap cell and nov_buf's last stages on PVDD, and
+whose bridge benches fed ideal supplies. Blocks other than int1_core are not drawn, so their rows
+in the run of 0e9eefd sit in the column "extracted core" with schematic figures (transistor level,
+with junction areas and estimated wire loads between the blocks, the bridge benches through package
+pins). The rows marked "model" come from the loop model with its parameters characterised from the
 extracted core and the other blocks' schematics at each corner (Loop model).
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
@@ -47,22 +52,22 @@ extracted core and the other blocks' schematics at each corner (Loop model).
 | ota1_ugb, with the integrator load | at least 60 MHz | 72.1 MHz | 63.3 MHz | ss_hot | met |
 | ota1_pm, with the integrator load | at least 55 degrees | 65.5 degrees | 66.4 degrees | ff_cold | met |
 | ota1_cm_pm | at least 45 degrees | 61.7 degrees | 58.4 degrees | ss_cold | met |
-| power at tt | at most 1.6 mW | 0.716 mW | 0.693 mW | tt, -1/2 of full scale | met |
+| power at tt | at most 1.6 mW | 0.716 mW | 0.717 mW | tt, -1/2 of full scale | met |
 | ota2_pm, worse of both phases | at least 55 degrees | 91.2 degrees | | ff_cold | met |
 | ota2_cm_pm | at least 45 degrees | 92.3 degrees | | ss_cold | met |
 | cmp_offset, 40 samples | at most 15 mV | 5 mV | | ss_cold, sample 40 | met |
-| nov_dead | at least 1 ns | 1.42 ns | | ff_cold | met |
-| nov_shoot | at most 100 uA | 3.3 uA | | ff_cold | met |
-| bridge_r | at most 2 ohm | 1.39 ohm | | ss_hot | met |
+| nov_dead | at least 1 ns | 1.42 ns | 1.42 ns | ff_cold | met |
+| nov_shoot | at most 100 uA | 3.3 uA | 3.1 uA | ff_cold | met |
+| bridge_r | at most 2 ohm | 1.39 ohm | 1.42 ohm | ss_hot | met |
 | track_budget, 40 samples, own row | at most 1% of full scale | 0.81% | | ss_hot, sample 6 | met |
 | track_budget_cold, 40 samples, own row | at most 1% of full scale | 0.91% | | ss_cold, sample 6 | met |
 | int1_core DRC, LVS, extraction | zero errors, a match | | clean, 1195.5 um x 240.6 um | | met |
-| model_agree, model against extracted runs | at most 0.5% of full scale | | 0.263% | tt | met |
-| sndr at -6 dBFS, model, worst mismatch sample | at least 70 dB | | 72.65 dB | ss_cold | met |
-| sndr_matched, model, own row | at least 70 dB | | 77.35 dB | ss_cold | met |
-| dr (stretch), model, worst mismatch sample | at least 80 dB | | 75.44 dB (85.31 dB matched) | ff_cold | not met |
-| ripple_217, model, 100 mV peak on PVDD, own row | at most -80 dBFS | | -85.46 dBFS | tt | met |
-| ripple_1k, model, 100 mV peak on PVDD, own row | at most -80 dBFS | | -85.88 dBFS | tt | met |
+| model_agree, model against extracted runs | at most 0.5% of full scale | | 0.265% | tt | met |
+| sndr at -6 dBFS, model, worst mismatch sample | at least 70 dB | | 72.45 dB | ss_hot | met |
+| sndr_matched, model, own row | at least 70 dB | | 77.46 dB | ss_hot | met |
+| dr (stretch), model, worst mismatch sample | at least 80 dB | | 75.82 dB (85.30 dB matched) | ff_cold | not met |
+| ripple_217, model, 100 mV peak on PVDD, own row | at most -80 dBFS | | -84.13 dBFS | ss_hot | met |
+| ripple_1k, model, 100 mV peak on PVDD, own row | at most -80 dBFS | | -85.08 dBFS | tt | met |
 
 The production test logic's rows, from the same run, judge its RTL, a gate netlist and the routed
 netlist rather than transistors (Production test logic):
@@ -103,9 +108,10 @@ of 21 to 922 mV at tt, 65 to 791 mV at ss_hot, 0 to 742 mV at ss_cold and 13 to 
 (at least 228 mV of margin, at ss_hot). The track row at ff_cold rose from 0.334% to 0.792% when the
 arrays were rebuilt; the cause is not traced (design note on P/N mismatch in the loop model). The first drawing of the core put
 8.9 mV of offset at the output through CS1's plate wiring (design note on the output offset from
-CS1's plate wiring). No loop run stopped. bridge_nov reads a peak Vds of 1.70 to 1.84 V and a peak
-Vgd of 1.64 to 1.80 V on the power devices, above the kit's 1.65 V rating for up to 2.2 ns a clock,
-which is open (design note on overstress). ota1's offset on 40 samples and the loop runs on the
+CS1's plate wiring). No loop run stopped. With the supply pins, bridge_nov reads a peak Vds of 1.74
+to 1.85 V and a peak Vgd of 1.69 to 1.85 V on the power devices (1.70 to 1.84 V and 1.64 to 1.80 V
+with ideal supplies), above the kit's 1.65 V rating for up to 2.8 ns a clock, which is open (design
+note on overstress). ota1's offset on 40 samples and the loop runs on the
 worst sample (schematic) are in the design note on ota1's offset, the block benches at the crossings
 of the specification's ranges in the design note on the crossings, and the full-scale stream at tt
 and ss_hot (schematic, run once each outside CI) in the design note on the full-scale stream. The
@@ -118,10 +124,15 @@ most, and with matched sides:
 
 | Corner | model_err | SNDR | SNDR matched | DR | DR matched | 217 Hz ripple | 1 kHz ripple | In-band .noise |
 |:--|:--|:--|:--|:--|:--|:--|:--|:--|
-| tt | 0.263% | 74.51 dB | 78.63 dB | 78.03 dB | 86.19 dB | -85.46 dBFS | -85.88 dBFS | 21.8 uV |
-| ss_hot | 0.183% | 72.81 dB | 77.55 dB | 78.04 dB | 85.57 dB | -87.35 dBFS | -86.29 dBFS | 24.1 uV |
-| ss_cold | 0.245% | 72.65 dB | 77.35 dB | 78.14 dB | 85.43 dB | -87.20 dBFS | -88.31 dBFS | 20.8 uV |
-| ff_cold | 0.155% | 76.13 dB | 79.74 dB | 75.44 dB | 85.31 dB | -85.48 dBFS | -86.35 dBFS | 20.8 uV |
+| tt | 0.265% | 74.96 dB | 78.30 dB | 76.74 dB | 84.56 dB | -84.41 dBFS | -85.08 dBFS | 21.8 uV |
+| ss_hot | 0.183% | 72.45 dB | 77.46 dB | 77.52 dB | 86.41 dB | -84.13 dBFS | -88.40 dBFS | 24.1 uV |
+| ss_cold | 0.244% | 72.95 dB | 77.79 dB | 78.29 dB | 87.10 dB | -87.33 dBFS | -92.08 dBFS | 20.8 uV |
+| ff_cold | 0.158% | 76.23 dB | 78.81 dB | 75.82 dB | 85.30 dB | -91.29 dBFS | -88.00 dBFS | 20.8 uV |
+
+The model's bridge parameters are characterised through the supply pins, so its switch
+resistances include each rail's 0.2 ohm pin, while the transistor loop runs that it is compared
+with still feed the supplies ideally; against the run of 49730b9 (bridge characterised on ideal
+supplies) SNDR moved by -0.4 to +0.5 dB and the ripple tones by up to 1.2 dB.
 
 The model reads the outputs at +-1/2 of full scale up to 0.5% of gain below the extracted
 transistors, except at ff_cold, where it reads +1/2 0.3% above them. Its gain is RF x CS1 / Ts with CS1 and CI1 as the drawn capacitors, without the
@@ -129,8 +140,8 @@ extracted wiring's coupling into their plates, which is one candidate for the di
 not been traced. The in-band .noise of the continuous-time path alone is 21 to 24 uV; with CS1's sampled noise
 and the loop's own quantization the model's output carries 32 to 41 uV with matched sides. The
 mismatch sample adds an error that follows |Q|, which the loop does not shape. With the cancel
-resistors rebuilt and the arrays at w = 2 um it costs 3.6 to 4.7 dB of SNDR, and the ripple tones
-stay at -85.5 dBFS or below (design note on P/N mismatch in the loop model). The cancel resistor reads
+resistors rebuilt and the arrays at w = 2 um it costs 2.6 to 5.0 dB of SNDR, and the ripple tones
+stay at -84.1 dBFS or below (design note on P/N mismatch in the loop model). The cancel resistor reads
 0.9973 to 1.0019 of 2 x RF at both CX levels, and its P/N sigma over 40 samples (0.036% to 0.045%)
 stays below RF's (0.037% to 0.049%).
 
@@ -157,6 +168,7 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 | `make qsum` | the production test logic's bench, reset test and flow, about 1.5 minutes |
 | `make q-delay` | the Q pins' delay from CLK at the four corners, outside CI |
 | `make qsum-params` | writes `tests/cases/model_tt.txt`, the loop model's parameters at tt for `qsum_bench`, from a `model_audio` run, outside CI |
+| `make guard-runs` | the guard's runs (CLK stopped for 5 us, TEN raised and released with the loop running) and the DC supply-rejection runs on the whole circuit at tt, outside CI |
 | `make method-check` | every loop run of CI at each corner, the same runs with 0.1 fF on every node of one block, and the half-scale runs at tt and ss_hot at reltol = 1e-5, outside CI |
 
 `.ci/run` installs the system packages it needs, checks for the tools above and runs `make test`.
@@ -168,8 +180,8 @@ One bench at one corner runs with `make bench BENCH=ota1_ac CORNER=tt`, which ca
 
 | Port | Direction | Description |
 |:--|:--|:--|
-| VDD, VSS | supply | 1.08 to 1.32 V for the loop, the logic and the gate drivers |
-| PVDD, PVSS | supply | the same rail on pins of its own, for the bridge switches alone |
+| VDD, VSS | supply | 1.08 to 1.32 V for the loop, the logic and the gate pre-drivers |
+| PVDD, PVSS | supply | the same rail on pins of its own, for the bridge switches and their gate drivers' last stages |
 | CLK | input | 6.4 MHz, 50% duty; the quantizer decides on the rising edge |
 | VREF | input | 0.9 V reference, the input DAC's level |
 | IBIAS | input | 10 uA into the IP; every bias is mirrored from it |
@@ -186,7 +198,8 @@ about 28 mA in a 32 ohm receiver.
 
 Each block is one hand-written ngspice subcircuit in `cells/`. The top cell `demure_bridge` wires
 them with estimated wire loads (the kit's `cparasitic`) for the routing between blocks, which is
-not drawn; int1_core's own wiring comes from its extraction.
+not drawn; int1_core's own wiring comes from its extraction. The bridge's nodes take their wire
+loads to PVSS and every other node to VSS.
 
 | Block | Contents |
 |:--|:--|
@@ -201,7 +214,8 @@ not drawn; int1_core's own wiring comes from its extraction.
 | `int2` | switched-capacitor integrator (CS2/CI2 = 1/4) on a folded-cascode OTA with switched-capacitor CMFB |
 | `quant3` | two offset-storing comparators at u = y1 + 2 y2 = +50 mV and -50 mV |
 | `state_logic` | D register, TEN and TS synchronisers, state mux, Q outputs |
-| `nov_buf`, `hbridge` | gate-sensing non-overlap drivers and two lv-MOS half-bridges |
+| `nov_buf`, `hbridge` | gate-sensing non-overlap drivers, their last stages on PVDD and PVSS, and two lv-MOS half-bridges |
+| `decap` | supply decoupling: 600 pF on VDD and 1 nF on PVDD of MIM, each behind a damping rsil resistor (about 1.06 mm2, not drawn) |
 
 The loop's coefficients (CS1/CI1 = 1/8, CS2/CI2 = 1/4, a1 = 1, a2 = 2, thresholds at u = +-50 mV)
 were chosen on a behavioural model for an out-of-band noise gain below 2, integrator swings below 0.3 V
@@ -328,17 +342,55 @@ and 0 C, with resistors and capacitors at their matching corners).
 | `ota1_ac` | deck | the extracted int1_core alone as an integrator with real loads (its gate drive held at int1's levels for code 0 through 200 ohm, IB and VCM from the bias cell's devices placed in the bench), summing nodes at the loop's level, both loops opened by double injection at its loop-break ports, switches held in each phase in turn, y1 held at 0, +-150 and +-250 mV a side; the worst case's gain, unity-gain frequency, phase margin and CMFB margin |
 | `ota2_ac` | deck | a bare ota2 with int2's capacitors and a real quantizer load, held in P1 and in P2; the smaller margin |
 | `cmp_offset` | deck | quant3 with auto-zero running and a slow ramp of y1; the worse comparator's trip-point error referred to u (40 fixed-seed samples at ss_hot and ss_cold) |
-| `bridge_nov` | deck | state_logic, nov_buf, hbridge and the receiver through every state change with the receiver current preset to +28, 0 and -28 mA; dead time between the power gates' threshold crossings, shoot-through from the model's channel currents, each power device's peak Vds, Vgd and Vgs and its longest time above 1.65 V in a clock |
+| `bridge_nov` | deck | state_logic, nov_buf, decap, hbridge and the receiver through every state change with the receiver current preset to +28, 0 and -28 mA; dead time between the power gates' threshold crossings, shoot-through from the model's channel currents, each power device's peak Vds, Vgd and Vgs and its longest time above 1.65 V in a clock |
 | `track_budget` | deck | ota1 in resistive feedback and each side's RF, cancel pair, VSS pair and CS1 halves at the trim conditions and the corner, on 40 fixed-seed samples at ss_hot; gain error plus output offset from the loop's averaged DC balance after trim |
-| `bridge_ron` | deck | TEN forcing +1 and then -1 with 28 mA through the path |
-| `loop_dc` | command | the whole circuit with the extracted int1_core: trim at 27 C and 1.2 V, then -1/2, 0 and +1/2 of full scale at the corner; then the blocks characterised at the corner and the loop model on the same inputs and trim code |
+| `bridge_ron` | deck | TEN forcing +1 and then -1 with 28 mA through the path, from the PVDD pin to the PVSS pin |
+| `loop_dc` | command | the whole circuit with the extracted int1_core: trim at 27 C and 1.2 V, then -1/2, 0 and +1/2 of full scale at the corner; then the blocks characterised at the corner and the loop model on the same inputs and trim code. |
 | `model_audio` | command | the blocks characterised at the corner, then the loop model: SNDR at -6 dBFS, dynamic range, SNDR with matched sides, and the output tone with PVDD ripple at 217 Hz and 1 kHz |
-| `power` | command | the whole circuit with the extracted int1_core at tt without the receiver, worst of -1/2, 0 and +1/2 |
+| `power` | command | the whole circuit with the extracted int1_core at tt without the receiver, worst of -1/2, 0 and +1/2, each averaged over whole periods of its code pattern (8 clocks, 4 at 0) after 8 clocks of settling |
 | `qsum_bench`, `qsum_reset`, `qsum_flow` | command, no corners | the production test logic's bench on the loop model, its reset test and the stock flow (Production test logic) |
 
 Every loop transient starts from a supply ramp, so it also shows start-up: the guard holds the loop
 until CLK runs and releases it from zero on the second CLK edge. Digital inputs come through 200 ohm
-with 1 ns edges and VREF through 20 ohm.
+with 1 ns edges and VREF through 20 ohm. The bridge benches and the model's bridge
+characterisation feed VDD, VSS, PVDD and PVSS each through a package pin of 0.2 ohm and 1 nH, with
+1 pF of its own between the two, and VSS and PVSS return apart to the board's ground. The loop
+benches still feed VDD and PVDD ideally with VSS and PVSS on ground: with the pins a CI run took 35
+minutes, and this stands in `signoff/pending` (design note on supply pins and on-chip decoupling).
+
+`make guard-runs` (bench `guard_loop`) runs the whole circuit at tt at the typical trim code (50,
+the code that `loop_dc` solves at tt), at +1/2 of full scale, and judges tracking as `loop_dc`
+does, over 8 windows of 16 clocks after 8 clocks of settling, so the windows end 32 clocks after a
+restart, inside the 40 that the guard is allowed. A stopped CLK is held low for 5 us after 8 clocks,
+and the bridge and the reset are timed from the last rising edge before the stop. TEN is raised
+with TS = +1 after 8 clocks and released 6 clocks later, each 0.3 of a clock after a CLK edge. The
+bridge counts as at 0 while both outputs stay below a tenth of the supply, and the reset as held
+while the guard's RST is above half of VDD. Two more runs hold PVDD at 1.08 V and at 1.32 V with
+VDD at 1.2 V for the DC supply rejection, and start CLK 5 us after the supplies reach their level,
+so they also show the power-up hold. The supply figure is the change of the median of the 8
+windows, because the few windows that end next to a bridge edge err by about 10 mV and do not
+cancel to within 0.1% (design note on supply pins and on-chip decoupling). These runs ran in
+`loop_dc` at tt in the CI run of 0e9eefd, which took CI past 30 minutes, so they stand in
+`signoff/pending` (guard-runs, supply-rejection) with its figures:
+
+| Figure | Bar | CI run of 0e9eefd, tt |
+|:--|:--|:--|
+| CLK stopped: bridge at 0 after the last edge | at most 1 us | 0.393 us |
+| CLK stopped: RST held after the last edge | at most 1 us | 0.391 us |
+| CLK stopped: integrators in the last microsecond of the stop | | 0.096 mV |
+| CLK restarted: tracking | at most 1% of full scale | 0.234% |
+| TEN raised: clocks until the bridge holds TS | at most 3 | 1.72 |
+| TEN: integrators in the clock before the release | | 83 mV |
+| TEN run: shortest dead time, peak shoot-through | at least 1 ns, at most 100 uA | 1.98 ns, 0.71 uA |
+| TEN released: tracking | at most 1% of full scale | 0.376% |
+| CLK late: highest output from the end of the ramp to the first edge | at most 120 mV | 0.003 mV |
+| CLK late: tracking, worse of the two PVDD runs | at most 1% of full scale | 0.370% |
+| PVDD from 1.08 V to 1.32 V: change of output | at most 0.1% of full scale | 0.0078% |
+
+After RST rises the first integrator clears with a time constant of about 0.45 us, as ota1 drives
+its outputs against the reset switch, so it holds 83 mV one clock before TEN is released and
+0.1 mV after 5 us of stopped CLK. During the supply ramp, before the logic has its supply, both
+outputs float up to 0.27 V together (48 mV apart at most, at PVDD = 1.32 V).
 
 The trim takes two runs at code 64 (+1/2 and -1/2 of full scale, at 27 C and 1.2 V). The loop gain
 RF x CS1 / Ts is solved from the first integrator's charge balance over the two runs: each plain
@@ -356,20 +408,22 @@ at the corner (the band around the summing nodes' level where ota1's open-loop D
 above the ota1_gain limit), and rf_array's resistance at codes 0, 5, 54, 119 and 127 at 27 C and 85 C.
 
 Every loop run uses Gear integration at reltol = 1e-4 and no other method, with ngspice's KLU
-solver for the circuit matrix (design note on the extracted core's simulation time). A run that stops with
-"timestep too small" fails its bench and is not repeated. `make method-check` showed these settings on
-every loop deck of CI at each corner, on the same decks with 0.1 fF on every node of one block, and
-against Gear at reltol = 1e-5 (design note on loop transients stopping), on the schematic core with
-the default solver. It has not been run on the extracted core with KLU; the CI run above had no
-loop run stop.
+solver for the circuit matrix (design note on the extracted core's simulation time) at a relative
+pivot threshold of 1e-2 (design note on supply pins and on-chip decoupling). A run that stops with
+"timestep too small" fails its bench and is not repeated. `make method-check` showed Gear at
+reltol = 1e-4 on every loop deck of CI at each corner, on the same decks with 0.1 fF on every node
+of one block, and against Gear at reltol = 1e-5 (design note on loop transients stopping), on the
+schematic core with the default solver and ideal supplies. It has not been run on the extracted
+core with KLU, nor on the decks with supply pins.
 
-A loop run of 32 clocks after the 1.25 us supply ramp took 261 to 334 s of CPU time in the CI run
-above, with more runs than cores sharing the machine, which is about 8 to 10 s a clock (310 to 438 s on
-the schematic core with the default solver in the CI run of commit df75cdf). The kit's PSP model
-costs about 10 us a device for each Newton iteration; the extracted core adds its 542 coupling
-capacitors and each RF array's drawn pieces to the schematic's devices. loop_dc runs
-five loop transients at tt and six at each other corner (two, then three or four in parallel), and
-power runs three at tt, so the runs are kept short and the averages rely on the charge correction.
+A loop run of 32 clocks after the 1.25 us supply ramp took 303 to 421 s of CPU time in the CI run
+above, with more runs than cores sharing the machine (9 to 13 s a clock), against 261 to 334 s in
+the CI run of 49730b9. The kit's PSP model costs about 10 us a device for each Newton iteration;
+the extracted core adds its 542 coupling capacitors and each RF array's drawn pieces to the
+schematic's devices. loop_dc runs five loop transients at tt, six at ss_hot and ff_cold (two, then
+four in parallel), and three at ss_cold: ss_hot and ss_cold run the same trim decks, so the corner
+that reaches them first runs the trim pair and the trim check and the other reads its records.
+power runs three at tt.
 
 The planted fault `tests/faults/nov_cross_coupling_lost.patch` removes the cross-coupling of one
 half-bridge's driver, and `bridge_nov` must then miss its dead-time row. The planted layout fault

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who got only the
 requirements and the plan. A second reading of the plan and the specification raised the cases SR1 to
 SR4, a review of the first landed netlists, benches and measurement code raised RV1 to RV5, and a
-review of the drawn core and the loop model raised RV6 to RV8. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A case
+review of the drawn core and the loop model raised RV6 to RV8, and a reading of the documents against
+the whole circuit raised RV9. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A case
 marked *open* names the part of the work that will cover it and stands in ``signoff/pending``.
 
 .. list-table::
@@ -81,10 +82,10 @@ marked *open* names the part of the work that will cover it and stands in ``sign
    * - DR8
      - medium
      - Production test logic that registers Q on the rising CLK edge races the quantizer's decision,
-       which settles at the Q pins 0.68 to 2.10 ns after that edge, and a 00 to 11 change passes
-       through 01 or 10.
-     - qsum registers Q on the falling edge. Its constraints give Q an input delay of 0.6 to 2.5 ns
-       after the rising edge, the measured spread rounded outward.
+       which changes the Q pins up to 2.10 ns after that edge, and a 00 to 11 change passes through 01
+       or 10.
+     - qsum registers Q on the falling edge. Its constraints give Q an input delay of 0 to 2.5 ns
+       after the rising edge: the slowest measured change rounded up, and no earliest change.
      - ``q_delay`` at the four corners (``make q-delay``) for the delays; ``qsum_bench`` drives Q from
        the loop model with those delays, the bits skewed both ways and one decision 40 ns late; the
        planted fault ``qsum_q_rising_edge`` registers Q on the rising edge and ``qsum_bench`` must
@@ -224,3 +225,9 @@ marked *open* names the part of the work that will cover it and stands in ``sign
        that the CX term passes through that lag; ``loop_dc`` prints the summing nodes' common-mode peak
        and ota1's input range at each corner's supply (at least 228 mV inside it, at ss_hot, in the CI
        run of 49730b9).
+   * - RV9
+     - low
+     - The documents bounded Q's earliest change by ``q_delay``'s 0.68 ns at ff_cold, but that deck
+       decides on 10 mV of overdrive; larger inputs decide sooner.
+     - Bound withdrawn; q's minimum input delay is 0 ns.
+     - ``qsum_flow`` hold slack.

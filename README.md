@@ -193,6 +193,9 @@ One bench at one corner runs with `make bench BENCH=ota1_ac CORNER=tt`, which ca
 
 Full scale is 0.9 V of averaged differential output, V(HP) - V(HN). A stream of all +1 is full scale,
 about 28 mA in a 32 ohm receiver.
+The receiver is 32 ohm in series with 1 mH; bridge_nov, the bridge characterisation and the loop
+runs put 200 kohm across the inductor (a Q of 1590 at 20 kHz and 5 at 6.4 MHz), while the loop model
+and the `q_delay` deck take the inductor as ideal.
 
 ## Design
 
@@ -310,12 +313,14 @@ rises with the count's MSB on sdo. The next 13 edges with shift high bring the o
 further shifts give zeros. A new start drops the count being read, so sdo stays low until the new
 window ends. The count spans -4096 to +4096.
 
-Q is registered on the falling CLK edge, half a period after the decision, because Q settles 0.68 to
-2.10 ns after the rising edge over the four corners and a change from 00 to 11 passes through 01 or
-10. These delays are schematic figures from `make q-delay` (2026-12-23, on the cells of commit
-829b842), which runs the `q_delay` deck from CLK through clkgen, quant3 and state_logic to the Q
-pins with 100 fF on each; the fastest bit is at ff_cold and the slowest at ss_cold. The constraints (`qsum/flow/qsum.sdc`) give Q an input delay of 0.6
-to 2.5 ns after the rising edge, the tester's pins 10 ns, and a 5% derate on every delay.
+Q is registered on the falling CLK edge, half a period after the decision, because Q changes up to
+2.10 ns after the rising edge and a change from 00 to 11 passes through 01 or 10. That bound is a
+schematic figure from `make q-delay` (2026-12-23, on the cells of commit 829b842), which runs the
+`q_delay` deck from CLK through clkgen, quant3 and state_logic to the Q pins with 100 fF on each; the
+slowest bit is at ss_cold. The deck decides on 10 mV of overdrive, which gives the slowest change;
+larger inputs decide sooner, so in the loop Q can change earlier than the deck's 0.68 ns at ff_cold,
+and the earliest change is not bounded. The constraints (`qsum/flow/qsum.sdc`) give Q an input delay
+of 0 to 2.5 ns after the rising edge, the tester's pins 10 ns, and a 5% derate on every delay.
 
 | Bench | What it runs |
 |:--|:--|
